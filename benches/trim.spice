@@ -1,0 +1,176 @@
+Huacol trim span and steps
+
+.param vcm=0.9
+.param level0=0.9 level1=0.9 level2=0.9 level3=0.9 level4=0.9 level5=0.9 level6=0.9 level7=0.9 level8=0.9
+
+* Supplies
+vdd vdd 0 {vdd}
+vdd33 vdd33 0 {vdd33}
+
+* Tail bias sink
+ibias vdd33 sink_gate 1u
+xsinkref sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkout tbias sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwtbias tbias 0 10f $ estimate
+
+* Driven inputs
+* All four inputs are driven alike here, so the offset read belongs to the comparator and
+* its trim and not to kickback stored on a floating held node.
+vinp inp_source 0 {vcm}
+rinp inp_source inp 500
+chinp inp 0 170f
+vinn inn_source 0 {vcm}
+rinn inn_source inn 500
+chinn inn 0 170f
+
+* Ramp pair
+* Each clock after the first tests its own code at its own RAMPP level, so one transient
+* advances nine bisections. Codes per clock: 32, 32 with SEARCH high, 33, 34, 36, 40, 48, 63 and 0.
+vrampp rampp_source 0 pwl(0 {vcm} 17.4n {vcm} 17.5n {level0} 27.4n {level0} 27.5n {level1} 37.4n
++ {level1} 37.5n {level2} 47.4n {level2} 47.5n {level3} 57.4n {level3} 57.5n {level4} 67.4n
++ {level4} 67.5n {level5} 77.4n {level5} 77.5n {level6} 87.4n {level6} 87.5n {level7} 97.4n
++ {level7} 97.5n {level8})
+rrampp rampp_source rampp 500
+cwrampp rampp 0 50f $ estimate
+vrampn rampn_source 0 {vcm}
+rrampn rampn_source rampn 500
+cwrampn rampn 0 50f $ estimate
+
+* Clock
+vclk clk_source 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
+xclkbuf clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+cwclk clk 0 10f $ estimate
+
+* Trim code and search through standard cells
+vcode0 code0 0 pwl(0 0 37.4n 0 37.5n {vdd} 47.4n {vdd} 47.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
++ 97.5n 0)
+vcode1 code1 0 pwl(0 0 47.4n 0 47.5n {vdd} 57.4n {vdd} 57.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
++ 97.5n 0)
+vcode2 code2 0 pwl(0 0 57.4n 0 57.5n {vdd} 67.4n {vdd} 67.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
++ 97.5n 0)
+vcode3 code3 0 pwl(0 0 67.4n 0 67.5n {vdd} 77.4n {vdd} 77.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
++ 97.5n 0)
+vcode4 code4 0 pwl(0 0 77.4n 0 77.5n {vdd} 97.4n {vdd} 97.5n 0)
+vcode5 code5 0 pwl(0 {vdd} 97.4n {vdd} 97.5n 0)
+vsearch search_level 0 pwl(0 0 27.4n 0 27.5n {vdd} 37.4n {vdd} 37.5n 0)
+xcode0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xcode1 code1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xcode2 code2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xcode3 code3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xcode4 code4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xcode5 code5 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
+xsearch search_level 0 0 vdd vdd search sky130_fd_sc_hd__buf_1
+
+* Comparator group
+xdut inp inn rampp rampn clk tbias d1 d2 outp outn vdd 0 comparator
+xtrim d1 d2 trim0 trim1 trim2 trim3 trim4 trim5 search vdd 0 trim
+xlatch outp outn dout vdd 0 sr_latch
+xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_1
+cwdout dout 0 10f $ estimate
+
+.control
+set num_threads=1
+save v(dout) v(vdd)
+
+* Bisect nine trip levels at once
+echo "trim: bisecting nine codes"
+let low = vector(9) * 0 + 0.85
+let high = vector(9) * 0 + 0.95
+let step = 0
+while step < 13
+  let middle = (low + high) / 2
+  let level = middle[0]
+  alterparam level0 = $&level
+  let level = middle[1]
+  alterparam level1 = $&level
+  let level = middle[2]
+  alterparam level2 = $&level
+  let level = middle[3]
+  alterparam level3 = $&level
+  let level = middle[4]
+  alterparam level4 = $&level
+  let level = middle[5]
+  alterparam level5 = $&level
+  let level = middle[6]
+  alterparam level6 = $&level
+  let level = middle[7]
+  alterparam level7 = $&level
+  let level = middle[8]
+  alterparam level8 = $&level
+  reset
+  tran 20p 105n
+  let half = v(vdd)[0] / 2
+  meas tran read0 find v(dout) at=24.5n
+  meas tran read1 find v(dout) at=34.5n
+  meas tran read2 find v(dout) at=44.5n
+  meas tran read3 find v(dout) at=54.5n
+  meas tran read4 find v(dout) at=64.5n
+  meas tran read5 find v(dout) at=74.5n
+  meas tran read6 find v(dout) at=84.5n
+  meas tran read7 find v(dout) at=94.5n
+  meas tran read8 find v(dout) at=104.5n
+  let up = vector(9) * 0
+  let up[0] = read0 gt half
+  let up[1] = read1 gt half
+  let up[2] = read2 gt half
+  let up[3] = read3 gt half
+  let up[4] = read4 gt half
+  let up[5] = read5 gt half
+  let up[6] = read6 gt half
+  let up[7] = read7 gt half
+  let up[8] = read8 gt half
+  let low = up * middle + (1 - up) * low
+  let high = up * high + (1 - up) * middle
+  destroy all
+  let step = step + 1
+  echo "trim: step $&step of 13"
+end
+
+* Offsets referred to INP minus RAMPP
+let offset = (0.9 - (low + high) / 2) * 1e3
+let span_down = offset[0] - offset[8]
+let span_up = offset[7] - offset[0]
+let weight = vector(6)
+let weight[0] = offset[2] - offset[0]
+let weight[1] = offset[3] - offset[0]
+let weight[2] = offset[4] - offset[0]
+let weight[3] = offset[5] - offset[0]
+let weight[4] = offset[6] - offset[0]
+let weight[5] = offset[0] - offset[8]
+let half_step = offset[1] - offset[0]
+let lsb = (span_down + span_up) / 63
+let offset_mid = offset[0]
+echo "offset_mid_mv = $&offset_mid"
+echo "span_down_mv = $&span_down"
+echo "span_up_mv = $&span_up"
+let step0 = weight[0]
+echo "step0_mv = $&step0"
+let step1 = weight[1]
+echo "step1_mv = $&step1"
+let step2 = weight[2]
+echo "step2_mv = $&step2"
+let step3 = weight[3]
+echo "step3_mv = $&step3"
+let step4 = weight[4]
+echo "step4_mv = $&step4"
+let step5 = weight[5]
+echo "step5_mv = $&step5"
+echo "lsb_mv = $&lsb"
+echo "half_step_mv = $&half_step"
+
+* Check every carry of the binary weights
+let monotonic = 1
+let lower = 0
+let bit = 0
+while bit < 6
+  let this = weight[bit]
+  if this le lower
+    let monotonic = 0
+  end
+  let lower = lower + weight[bit]
+  let bit = bit + 1
+end
+echo "monotonic = $&monotonic"
+.endc
+
+.end

@@ -1,0 +1,69 @@
+"""Tests of the pair classifier and the bisection reader."""
+
+from pathlib import Path
+
+import pytest
+
+from measure import pairs
+
+NETLIST = (Path(__file__).parent / "cases" / "pairs_netlist.spice").read_text()
+TOP = [("xcmp", "comparator"), ("xtrim", "trim")]
+
+
+def test_devices_walk_the_hierarchy():
+    found = pairs.devices(NETLIST, TOP)
+    paths = [path for path, *_ in found]
+    assert len(found) == 13
+    assert "@m.xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt[delvto]" in paths
+    assert "@m.xcmp.xbuf.xmn.msky130_fd_pr__nfet_01v8[delvto]" in paths
+    assert "@m.xtrim.xc1.msky130_fd_pr__pfet_01v8[delvto]" in paths
+
+
+@pytest.mark.parametrize("pair, expected", [
+    (1, {"xm1a", "xm1b", "xm4"}),
+    (2, {"xm2a", "xm2b", "xm3"}),
+    (3, {"xm10", "xm11"}),
+    (4, {"xm7", "xm8"}),
+])
+def test_each_pair_keeps_only_its_devices(pair, expected):
+    chosen = pairs.varied(pairs.devices(NETLIST, TOP), pair)
+    assert {path.split(".")[2] for path, *_ in chosen} == expected
+
+
+def test_every_device_for_pair_five():
+    found = pairs.devices(NETLIST, TOP)
+    assert pairs.varied(found, 5) == found
+
+
+def test_unknown_pair_fails():
+    with pytest.raises(pairs.MeasureError):
+        pairs.varied(pairs.devices(NETLIST, TOP), 6)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(pairs.MeasureError, match="no subcircuit"):
+        pairs.devices(NETLIST, [("xcmp", "comparator"), ("xlatch", "sr_latch")])
+
+
+def test_netlist_without_the_pair_fails():
+    text = NETLIST.replace("INP TA", "INX TA").replace("INN TB", "INX TB")
+    with pytest.raises(pairs.MeasureError, match="matches 0 devices"):
+        pairs.varied(pairs.devices(text, TOP), 1)
+
+
+def test_trip_gives_offset_with_its_sign():
+    log = "trip_low = 3.0e-03\ntrip_high = 3.002e-03\nends_ok = 1\n"
+    assert pairs.trip_offset_mv(log) == pytest.approx(-3.001, abs=1e-6)
+    log = "trip_low = -1.5e-03\ntrip_high = -1.49e-03\nends_ok = 1\n"
+    assert pairs.trip_offset_mv(log) == pytest.approx(1.495, abs=1e-6)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "no bisection result"),
+    ("trip_low = 1e-3\ntrip_high = 1.001e-3\nends_ok = 0\n", "outside the bisection window"),
+    ("trip_low = 1e-3\ntrip_high = 5e-3\nends_ok = 1\n", "did not close"),
+    ("trip_low = abc\ntrip_high = 1e-3\nends_ok = 1\n", "not a number"),
+])
+def test_bad_bisection_logs_fail(log, message):
+    with pytest.raises(pairs.MeasureError, match=message):
+        pairs.trip_offset_mv(log)
