@@ -7,7 +7,7 @@ Huacol whole-column conversion
 .param tclk=10n
 .param t_ramp={500n + 128*tclk - 2.5n}
 .param c_pd=5f
-.param iph_full=1.35n
+.param iph_full=1.65n
 
 * supplies and bias
 vvdd33 vdd33 0 {vdd33}

@@ -47,7 +47,14 @@ vhigh high 0 {vdd}
 {buffers}
 
 .control
+set num_threads=1
+option noinit
+save dout
 {alters}
+
+* Check both ends of the window
+* Every let runs in the const plot, because each tran makes a new current
+* plot that hides the vectors of the one before.
 let lo = -0.05
 let hi = 0.05
 let ends_ok = 1
@@ -56,27 +63,36 @@ alter vrampp dc = level
 tran 20p 25n
 meas tran dout_low find v(dout) at=24n
 if dout_low < 0.9
+  setplot const
   let ends_ok = 0
 end
+setplot const
 let level = 0.9 + hi
 alter vrampp dc = level
 tran 20p 25n
 meas tran dout_high find v(dout) at=24n
 if dout_high > 0.9
+  setplot const
   let ends_ok = 0
 end
+
+* Bisect the trip point
 repeat 15
+  setplot const
   let mid = (lo + hi) / 2
   let level = 0.9 + mid
   alter vrampp dc = level
   tran 20p 25n
   meas tran dout_mid find v(dout) at=24n
   if dout_mid > 0.9
+    setplot const
     let lo = mid
   else
+    setplot const
     let hi = mid
   end
 end
+setplot const
 echo "trip_low = $&lo"
 echo "trip_high = $&hi"
 echo "ends_ok = $&ends_ok"

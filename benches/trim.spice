@@ -1,6 +1,11 @@
 Huacol trim span and steps
 
-.param vcm=0.9
+.param vcm=0.9 vprior=0.95
+
+* Tolerance
+* A step of 0.8 mV is read to a few microvolts only below the default relative tolerance,
+* which otherwise rounds the trip levels to about 0.1 mV.
+.option reltol=1e-6
 .param level0=0.9 level1=0.9 level2=0.9 level3=0.9 level4=0.9 level5=0.9 level6=0.9 level7=0.9 level8=0.9
 
 * Supplies
@@ -24,12 +29,17 @@ rinn inn_source inn 500
 chinn inn 0 170f
 
 * Ramp pair
-* Each clock after the first tests its own code at its own RAMPP level, so one transient
-* advances nine bisections. Codes per clock: 32, 32 with SEARCH high, 33, 34, 36, 40, 48, 63 and 0.
-vrampp rampp_source 0 pwl(0 {vcm} 17.4n {vcm} 17.5n {level0} 27.4n {level0} 27.5n {level1} 37.4n
-+ {level1} 37.5n {level2} 47.4n {level2} 47.5n {level3} 57.4n {level3} 57.5n {level4} 67.4n
-+ {level4} 67.5n {level5} 77.4n {level5} 77.5n {level6} 87.4n {level6} 87.5n {level7} 97.4n
-+ {level7} 97.5n {level8})
+* Every code gets two clocks. The first decides low with RAMPP well above INP, so the
+* comparator's small memory of its last decision is the same for every trip level read.
+* The second tests the code at its own RAMPP level, so one transient advances nine bisections.
+* Codes per pair: 32, 32 with SEARCH high, 33, 34, 36, 40, 48, 63 and 0.
+vrampp rampp_source 0 pwl(0 {vcm} 17.4n {vcm} 17.5n {vprior} 27.4n {vprior} 27.5n {level0}
++ 37.4n {level0} 37.5n {vprior} 47.4n {vprior} 47.5n {level1} 57.4n {level1} 57.5n {vprior}
++ 67.4n {vprior} 67.5n {level2} 77.4n {level2} 77.5n {vprior} 87.4n {vprior} 87.5n {level3}
++ 97.4n {level3} 97.5n {vprior} 107.4n {vprior} 107.5n {level4} 117.4n {level4} 117.5n {vprior}
++ 127.4n {vprior} 127.5n {level5} 137.4n {level5} 137.5n {vprior} 147.4n {vprior} 147.5n {level6}
++ 157.4n {level6} 157.5n {vprior} 167.4n {vprior} 167.5n {level7} 177.4n {level7} 177.5n {vprior}
++ 187.4n {vprior} 187.5n {level8} 197.4n {level8})
 rrampp rampp_source rampp 500
 cwrampp rampp 0 50f $ estimate
 vrampn rampn_source 0 {vcm}
@@ -42,17 +52,17 @@ xclkbuf clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 cwclk clk 0 10f $ estimate
 
 * Trim code and search through standard cells
-vcode0 code0 0 pwl(0 0 37.4n 0 37.5n {vdd} 47.4n {vdd} 47.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
-+ 97.5n 0)
-vcode1 code1 0 pwl(0 0 47.4n 0 47.5n {vdd} 57.4n {vdd} 57.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
-+ 97.5n 0)
-vcode2 code2 0 pwl(0 0 57.4n 0 57.5n {vdd} 67.4n {vdd} 67.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
-+ 97.5n 0)
-vcode3 code3 0 pwl(0 0 67.4n 0 67.5n {vdd} 77.4n {vdd} 77.5n 0 87.4n 0 87.5n {vdd} 97.4n {vdd}
-+ 97.5n 0)
-vcode4 code4 0 pwl(0 0 77.4n 0 77.5n {vdd} 97.4n {vdd} 97.5n 0)
-vcode5 code5 0 pwl(0 {vdd} 97.4n {vdd} 97.5n 0)
-vsearch search_level 0 pwl(0 0 27.4n 0 27.5n {vdd} 37.4n {vdd} 37.5n 0)
+vcode0 code0 0 pwl(0 0 57.4n 0 57.5n {vdd} 77.4n {vdd} 77.5n 0 157.4n 0 157.5n {vdd} 177.4n {vdd}
++ 177.5n 0)
+vcode1 code1 0 pwl(0 0 77.4n 0 77.5n {vdd} 97.4n {vdd} 97.5n 0 157.4n 0 157.5n {vdd} 177.4n {vdd}
++ 177.5n 0)
+vcode2 code2 0 pwl(0 0 97.4n 0 97.5n {vdd} 117.4n {vdd} 117.5n 0 157.4n 0 157.5n {vdd} 177.4n {vdd}
++ 177.5n 0)
+vcode3 code3 0 pwl(0 0 117.4n 0 117.5n {vdd} 137.4n {vdd} 137.5n 0 157.4n 0 157.5n {vdd}
++ 177.4n {vdd} 177.5n 0)
+vcode4 code4 0 pwl(0 0 137.4n 0 137.5n {vdd} 177.4n {vdd} 177.5n 0)
+vcode5 code5 0 pwl(0 {vdd} 177.4n {vdd} 177.5n 0)
+vsearch search_level 0 pwl(0 0 37.4n 0 37.5n {vdd} 57.4n {vdd} 57.5n 0)
 xcode0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 xcode1 code1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xcode2 code2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
@@ -76,6 +86,7 @@ save v(dout) v(vdd)
 echo "trim: bisecting nine codes"
 let low = vector(9) * 0 + 0.85
 let high = vector(9) * 0 + 0.95
+let valid = 1
 let step = 0
 while step < 13
   let middle = (low + high) / 2
@@ -98,27 +109,32 @@ while step < 13
   let level = middle[8]
   alterparam level8 = $&level
   reset
-  tran 20p 105n
-  let half = v(vdd)[0] / 2
-  meas tran read0 find v(dout) at=24.5n
-  meas tran read1 find v(dout) at=34.5n
-  meas tran read2 find v(dout) at=44.5n
-  meas tran read3 find v(dout) at=54.5n
-  meas tran read4 find v(dout) at=64.5n
-  meas tran read5 find v(dout) at=74.5n
-  meas tran read6 find v(dout) at=84.5n
-  meas tran read7 find v(dout) at=94.5n
-  meas tran read8 find v(dout) at=104.5n
+  tran 20p 195n
+  let full = v(vdd)[0]
   let up = vector(9) * 0
-  let up[0] = read0 gt half
-  let up[1] = read1 gt half
-  let up[2] = read2 gt half
-  let up[3] = read3 gt half
-  let up[4] = read4 gt half
-  let up[5] = read5 gt half
-  let up[6] = read6 gt half
-  let up[7] = read7 gt half
-  let up[8] = read8 gt half
+
+  * Read each pair's two decisions
+  * A read is preset out of range, because a failed measure keeps its old value.
+  let pair = 0
+  while pair < 9
+    let prior_time = 24.5e-9 + 20e-9 * pair
+    let test_time = prior_time + 10e-9
+    let prior = -1
+    let test = -1
+    meas tran prior find v(dout) at=$&prior_time
+    meas tran test find v(dout) at=$&test_time
+    if prior gt 0.2 * full
+      let valid = 0
+      echo "trim: error, the low decision before pair $&pair read $&prior V"
+    end
+    if test lt 0 or test gt full + 0.1 or (test gt 0.2 * full and test lt 0.8 * full)
+      let valid = 0
+      echo "trim: error, pair $&pair read $&test V, not a logic level"
+    end
+    let up[pair] = test gt full / 2
+    let pair = pair + 1
+  end
+
   let low = up * middle + (1 - up) * low
   let high = up * high + (1 - up) * middle
   destroy all
@@ -137,26 +153,13 @@ let weight[2] = offset[4] - offset[0]
 let weight[3] = offset[5] - offset[0]
 let weight[4] = offset[6] - offset[0]
 let weight[5] = offset[0] - offset[8]
-let half_step = offset[1] - offset[0]
+
+* Half step seen by the search
+* SEARCH must move the trip as a code half a bit-0 step lower would, so the sign-only
+* search rounds. A shift the wrong way reads negative.
+let half_step = offset[0] - offset[1]
+let half_step_lsb = half_step / weight[0]
 let lsb = (span_down + span_up) / 63
-let offset_mid = offset[0]
-echo "offset_mid_mv = $&offset_mid"
-echo "span_down_mv = $&span_down"
-echo "span_up_mv = $&span_up"
-let step0 = weight[0]
-echo "step0_mv = $&step0"
-let step1 = weight[1]
-echo "step1_mv = $&step1"
-let step2 = weight[2]
-echo "step2_mv = $&step2"
-let step3 = weight[3]
-echo "step3_mv = $&step3"
-let step4 = weight[4]
-echo "step4_mv = $&step4"
-let step5 = weight[5]
-echo "step5_mv = $&step5"
-echo "lsb_mv = $&lsb"
-echo "half_step_mv = $&half_step"
 
 * Check every carry of the binary weights
 let monotonic = 1
@@ -170,7 +173,32 @@ while bit < 6
   let lower = lower + weight[bit]
   let bit = bit + 1
 end
-echo "monotonic = $&monotonic"
+
+* Print the figures only from clean decisions
+if valid eq 0
+  echo "trim: error, a decision was not clean, so no figure is printed"
+else
+  let offset_mid = offset[0]
+  let step0 = weight[0]
+  let step1 = weight[1]
+  let step2 = weight[2]
+  let step3 = weight[3]
+  let step4 = weight[4]
+  let step5 = weight[5]
+  echo "offset_mid_mv = $&offset_mid"
+  echo "span_down_mv = $&span_down"
+  echo "span_up_mv = $&span_up"
+  echo "step0_mv = $&step0"
+  echo "step1_mv = $&step1"
+  echo "step2_mv = $&step2"
+  echo "step3_mv = $&step3"
+  echo "step4_mv = $&step4"
+  echo "step5_mv = $&step5"
+  echo "lsb_mv = $&lsb"
+  echo "half_step_mv = $&half_step"
+  echo "half_step_lsb = $&half_step_lsb"
+  echo "monotonic = $&monotonic"
+end
 .endc
 
 .end

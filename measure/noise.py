@@ -1,9 +1,21 @@
-"""Noise estimates from .noise spectra."""
+"""Read noise from .noise spectra and sampled capacitances."""
 
 import math
+import os
+import re
+import sys
 from pathlib import Path
 
 import numpy as np
+
+BOLTZMANN = 1.380649e-23
+POINTS_PER_PERIOD = 20
+MAX_POINTS = 4_000_000
+
+SCALARS = ["kelvin", "cds_gain", "az_capacitance_ff", "hold_capacitance_ff", "ramp_capacitance_ff",
+           "integration_ns", "sample_interval_ns"]
+FOLLOWER_SPECTRUM = "follower_spectrum.txt"
+COMPARATOR_SPECTRUM = "comparator_spectrum.txt"
 
 
 class MeasureError(ValueError):
@@ -22,42 +34,123 @@ def read_spectrum(path):
     if table.shape[0] < 10 or table.shape[1] < 2:
         raise MeasureError(f"the spectrum {path} has {table.shape[0]} rows of {table.shape[1]} columns")
     frequency, density = table[:, 0], table[:, 1]
-    if not np.all(np.isfinite(table[:, :2])) or np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
-        raise MeasureError(f"the spectrum {path} has a frequency that does not rise, or a value that is not finite")
+    if not np.all(np.isfinite(table[:, :2])):
+        raise MeasureError(f"the spectrum {path} has a value that is not finite, as a negative noise power "
+                           "from a fully-on thick-oxide switch gives in this kit")
+    if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
+        raise MeasureError(f"the spectrum {path} has a frequency that does not rise")
     if np.any(density < 0):
         raise MeasureError(f"the spectrum {path} has a negative density, as a fully-on thick-oxide switch gives in this kit")
     return frequency, density
 
 
-def _integral(frequency, power):
-    return float(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2)
+def _weighted_power(frequency, density, weight, period):
+    """Integral of density^2 times weight, on a grid fine enough for a weight of the given period.
+
+    The .noise grid is logarithmic, so it cannot follow a weight that ripples
+    at a fixed frequency. The power is interpolated log-log onto the union of
+    that grid and a linear one with POINTS_PER_PERIOD points per ripple.
+    """
+    step = period / POINTS_PER_PERIOD
+    count = int((frequency[-1] - frequency[0]) / step) + 2
+    if count > MAX_POINTS:
+        raise MeasureError(f"the spectrum would need {count} points to follow a weight of period {period:.3g} Hz")
+    grid = np.union1d(frequency, np.linspace(frequency[0], frequency[-1], count))
+    power = density ** 2
+    floor = np.min(power[power > 0]) * 1e-30 if np.any(power > 0) else 1e-300
+    fine = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(power, floor))))
+    integrand = fine * weight(grid)
+    return float(np.sum((integrand[1:] + integrand[:-1]) * np.diff(grid)) / 2)
 
 
 def cds_rms(frequency, density, delay):
     """RMS of a noise density sampled twice, delay seconds apart, and subtracted: weight 4 sin^2(pi f delay)."""
     if delay <= 0:
         raise MeasureError("the time between the two samples must be positive")
-    weight = 4 * np.sin(np.pi * frequency * delay) ** 2
-    return math.sqrt(_integral(frequency, density ** 2 * weight))
+    power = _weighted_power(frequency, density, lambda grid: 4 * np.sin(np.pi * grid * delay) ** 2, 1 / delay)
+    return math.sqrt(power)
 
 
 def integrator_rms(frequency, density, time):
-    """RMS of a noise density seen by an integrator of the given time: weight sinc^2(pi f time)."""
+    """RMS of a noise density seen by an integrator of the given time: weight sinc^2(f time)."""
     if time <= 0:
         raise MeasureError("the integration time must be positive")
-    weight = np.sinc(frequency * time) ** 2
-    return math.sqrt(_integral(frequency, density ** 2 * weight))
+    power = _weighted_power(frequency, density, lambda grid: np.sinc(grid * time) ** 2, 1 / time)
+    return math.sqrt(power)
 
 
 def ktc_rms(capacitance, kelvin):
     """RMS of the thermal noise sampled on a capacitor."""
     if capacitance <= 0 or kelvin <= 0:
         raise MeasureError("kT/C needs a positive capacitance and temperature")
-    return math.sqrt(1.380649e-23 * kelvin / capacitance)
+    return math.sqrt(BOLTZMANN * kelvin / capacitance)
 
 
 def total(*terms):
     """Root sum of squares of independent terms."""
-    if not terms or any(term < 0 or not math.isfinite(term) for term in terms):
+    if not terms or any(not math.isfinite(term) or term < 0 for term in terms):
         raise MeasureError(f"the noise terms {terms} are not all finite and positive")
     return math.sqrt(sum(term ** 2 for term in terms))
+
+
+def scalar(log, name):
+    """The one value that a log prints as 'name = number'."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasureError(f"the log prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} = {value} is not a positive number")
+    return value
+
+
+def read_noise(values, follower, comparator):
+    """Every term referred to the held differential, in volts rms, with their total.
+
+    values holds the SCALARS, and follower and comparator are (frequency,
+    density) pairs: the column spectrum and the comparator's input-referred one.
+    """
+    kelvin = values["kelvin"]
+    gain = values["cds_gain"]
+    if not 0 < gain < 1:
+        raise MeasureError(f"the CDS gain {gain} lies outside 0 to 1")
+    terms = {
+        "follower_mv": gain * cds_rms(*follower, values["sample_interval_ns"] * 1e-9),
+        "az_ktc_mv": math.sqrt(2) * ktc_rms(values["az_capacitance_ff"] * 1e-15, kelvin),
+        "hold_ktc_mv": math.sqrt(2) * gain * ktc_rms(values["hold_capacitance_ff"] * 1e-15, kelvin),
+        "ramp_ktc_mv": math.sqrt(2) * ktc_rms(values["ramp_capacitance_ff"] * 1e-15, kelvin),
+        "comparator_noise_mv": integrator_rms(*comparator, values["integration_ns"] * 1e-9),
+    }
+    terms["read_noise_mv"] = total(*terms.values())
+    return terms
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError("SIGNOFF_DIR is not set")
+
+    # read the deck's figures and spectra
+    print(f"reading the noise run in {folder}", flush=True)
+    log_path = folder / "run.log"
+    if not log_path.is_file():
+        raise MeasureError(f"the log {log_path} is missing")
+    log = log_path.read_text()
+    values = {name: scalar(log, name) for name in SCALARS}
+    follower = read_spectrum(folder / FOLLOWER_SPECTRUM)
+    comparator = read_spectrum(folder / COMPARATOR_SPECTRUM)
+
+    # refer every term to the held differential
+    for name, value in read_noise(values, follower, comparator).items():
+        print(f"{name} = {value * 1e3:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"noise measurement failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -8,6 +8,9 @@ CLOCK = 10e-9
 SWEEP_START = 500e-9
 SWEEP_STEPS = 101
 TRIM_READ = 490e-9
+SEARCH_START = 400e-9
+SEARCH_CLOCKS = 7
+SEARCH_DECISIONS = 6
 SETTLED_READ = -0.2e-9
 DECISION_READ = 9e-9
 
@@ -55,6 +58,24 @@ def sweep_offset(table, sweep_start=SWEEP_START, steps=SWEEP_STEPS, clock=CLOCK)
     return offset_at_trip(pin("v(xdut.inp)"), pin("v(xdut.inn)"), pin("v(rampp)"), pin("v(rampn)"))
 
 
+def held_movement(table, sweep_start=SWEEP_START, steps=SWEEP_STEPS, clock=CLOCK):
+    """Span in volts of INP - INN read just before each clock edge of the sweep."""
+    time = table["time"]
+    held = [sample(time, table["v(xdut.inp)"], sweep_start + step * clock + SETTLED_READ)
+            - sample(time, table["v(xdut.inn)"], sweep_start + step * clock + SETTLED_READ)
+            for step in range(steps)]
+    return max(held) - min(held)
+
+
+def search_decisions(table, sweep_start=SWEEP_START, steps=SWEEP_STEPS, clock=CLOCK):
+    """Number of clock edges, search and sweep together, at which SEARCH is high."""
+    time = table["time"]
+    threshold = sample(time, table["v(vdd18)"], SEARCH_START) / 2
+    edges = [SEARCH_START + index * clock for index in range(SEARCH_CLOCKS)]
+    edges += [sweep_start + step * clock for step in range(steps)]
+    return sum(sample(time, table["v(search)"], edge) > threshold for edge in edges)
+
+
 def trim_code(table, when=TRIM_READ):
     time = table["time"]
     threshold = sample(time, table["v(vdd18)"], when) / 2
@@ -65,14 +86,19 @@ def main():
     try:
         path = os.path.join(run_folder(), "offset.txt")
         print(f"reading {path}", flush=True)
-        table = read_table(path, NEEDED)
+        table = read_table(path, NEEDED + ["v(search)"])
+        decisions = search_decisions(table)
+        if decisions != SEARCH_DECISIONS:
+            raise MeasureError(f"SEARCH is high at {decisions} clock edges of the search, not {SEARCH_DECISIONS}")
         offset = sweep_offset(table)
         code = trim_code(table)
+        movement = held_movement(table)
     except MeasureError as error:
         fail(error)
     report("offset_mv", offset * 1e3)
     report("offset_abs_mv", abs(offset) * 1e3)
     report("code", code)
+    report("held_move_mv", movement * 1e3)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@ import re
 
 PAIRS = {1: "input", 2: "reference", 3: "latch NMOS", 4: "latch PMOS", 5: "every device"}
 INPUT_GATES = {"inp", "inn"}
-REFERENCE_GATES = {"rampp", "rampn"}
+# The comparator samples the ramp onto its own capacitors, so the reference pair's gates may be
+# the sampled nodes rather than the pins.
+REFERENCE_GATES = {"rampp", "rampn", "ramp_p", "ramp_n"}
 LATCH_GATES = {"outp", "outn"}
 KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
 

@@ -25,10 +25,17 @@ XCR INN BOTTOM_R sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF holds the AZ 
 XCS INP BOTTOM_S sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ matches Cr
 
 * load the held nodes
-* Ch sets g = Cs/(Cs + Ch + Ctop) near 0.84. Ctop is taken as about 60 fF
+* Ch sets g = Cs/(Cs + Ch + Ctop) near 0.84. Ctop is taken as about 30 fF
 * of comparator input gate per node for now, plus the wiring and junctions.
-XCHP INP VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ 130 fF puts g near 0.84
-XCHN INN VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ 130 fF
+XCHP INP VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ 170 fF puts g near 0.84 with the W=8 inputs
+XCHN INN VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ 170 fF
+
+* stiffen the floating bottom plates
+* In conversion the bottom plates float, so a kick on a top plate is shared with only the
+* stray capacitance below it. 0.5 pF under each plate makes Cs and Cr a divider that returns
+* most of the kick to the held node at once and keeps both sides alike.
+XCBR BOTTOM_R VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+XCBS BOTTOM_S VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ matches XCBR
 
 * drive the auto-zero gates
 XMAZI AZ_N AZ VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter, two small gates

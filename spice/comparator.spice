@@ -2,62 +2,53 @@
 .subckt comparator INP INN RAMPP RAMPN CLK TBIAS D1 D2 OUTP OUTN VDD18 VSS
 
 * Clock buffers
-XCLKBN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives reset and MA MB gates
-XCLKBP clkb CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLKBN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail switches, resets, MA and MB
+XCLKBP clkb CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCLKDN clkd clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCLKDP clkd clkb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Make non-overlapping tail drive
-* The tail gate must never see VDD18 and TBIAS at once, or every clock pumps the bias node.
-* pullup_n = NAND(clkb, join_n), join_n = NAND(clkd, pullup_n)
-XPUN1 pullup_n clkb stack_pullup VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack
-XPUN2 stack_pullup join_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPUP1 pullup_n clkb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPUP2 pullup_n join_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XJNN1 join_n clkd stack_join VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ sets the evaluation start
-XJNN2 stack_join pullup_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XJNP1 join_n clkd VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XJNP2 join_n pullup_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XDSN discharge pullup_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDSP discharge pullup_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
 * Bias diode
 XBIAS TBIAS TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit, 2 uA
-XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ damps the residual tail-gate kick
+XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds TBIAS against the tail drains' coupling
 
-* Tail gate drive
-XTGUP tailgate pullup_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off level in reset
-XTGJOIN tailgate join_n TBIAS VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 1.2 V, so PMOS only
-
-* Cancel capacitor
-* The cancel plate is emptied to VSS in reset and shared with the tail gates at evaluation,
-* which brings the tail gates from VDD18 close to the bias level without charge from TBIAS.
-XCANCEL VDD18 cancel VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail-type gate, sized by the tail-gate charge
-XCNDOWN cancel discharge VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCNJOIN cancel join_n tailgate VDD18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ faster than the TBIAS join, so the share settles first
+* Sample the ramp
+* The ramp is sampled in reset and held through evaluation, so the ramp-side gates see the same
+* floating source as the held side: an evaluation kicks both gates of a pair alike, and the kick
+* cancels instead of adding to the offset of one pair only.
+XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settles 0.5 pF to a quarter LSB within the 5 ns reset
+XSRPP ramp_p clkd RAMPP VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ PMOS half carries the ramp near 0.9 V at ss_cold
+XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the RAMPP switch
+XSRNP ramp_n clkd RAMPN VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCRP ramp_p VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ 520 fF, equals the load of a held node so both gates of a pair move alike
+XCRN ramp_n VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ matches XCRP
 
 * Tails
-XTAILA source_a tailgate VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 50 diode units, 100 uA
-XTAILB source_b tailgate VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 50 diode units, 100 uA
+* The tail gates stay on TBIAS and a switch below each tail closes for evaluation. A gate that
+* swings with the clock dumps its charge into TBIAS, whose level then follows the corner.
+XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 50 diode units, 100 uA
+XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 50 diode units, 100 uA
+XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
+XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
 
 * Input quads
-* Each input is four units of W=16 drawn as two fingers; lvt keeps the tails saturated with gates at 0.9 V at ss_cold.
-XINP1 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ area for offset sigma
-XINP2 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XINP3 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XINP4 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XRAMPP1 D1 RAMPP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ matches INP
-XRAMPP2 D1 RAMPP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XRAMPP3 D1 RAMPP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XRAMPP4 D1 RAMPP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XRAMPN1 D2 RAMPN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ matches INP
-XRAMPN2 D2 RAMPN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XRAMPN3 D2 RAMPN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XRAMPN4 D2 RAMPN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XINN1 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ matches INP
-XINN2 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XINN3 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XINN4 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=4.64 pd=8.58 ps=17.16
+* Each input is four units of W=8 drawn as two fingers; lvt keeps the tails saturated with gates at 0.9 V at ss_cold.
+* W=8 halves the gate charge that evaluation kicks onto the floating held nodes, for sqrt(2) more offset, which the trim takes.
+XINP1 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ area for offset sigma
+XINP2 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XINP3 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XINP4 D2 INP source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XRAMPP1 D1 ramp_p source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ matches INP
+XRAMPP2 D1 ramp_p source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XRAMPP3 D1 ramp_p source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XRAMPP4 D1 ramp_p source_a source_a sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XRAMPN1 D2 ramp_n source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ matches INP
+XRAMPN2 D2 ramp_n source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XRAMPN3 D2 ramp_n source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XRAMPN4 D2 ramp_n source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XINN1 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16 $ matches INP
+XINN2 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XINN3 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XINN4 D1 INN source_b source_b sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 * Latch
 XMP1 OUTP OUTN D1 D1 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold starts the latch early, area for offset
@@ -78,7 +69,7 @@ CWOUTP OUTP VSS 2f $ estimate
 CWOUTN OUTN VSS 2f $ estimate
 CWSA source_a VSS 4f $ estimate
 CWSB source_b VSS 4f $ estimate
-CWTG tailgate VSS 3f $ estimate
+CWTA tail_a VSS 3f $ estimate
+CWTB tail_b VSS 3f $ estimate
 CWCLKB clkb VSS 3f $ estimate
-CWJOIN join_n VSS 2f $ estimate
 .ends comparator

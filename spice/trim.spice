@@ -79,21 +79,24 @@ XSW5C small5 bit5 D2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 XSW5D small5 bit_n5 D1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * Half-step element
-* Two pairs of a quarter step each. The fixed pair leans toward D2 and the switched pair leans
-* toward D1 while SEARCH is low, so they cancel. With SEARCH high both lean toward D2,
-* which slows D2 by half a bit-0 step and keeps the total load unchanged.
+* Two pairs of half a delta each, against the bit-0 step of two deltas. The fixed pair leans
+* toward D2 and the switched pair leans toward D1 while SEARCH is low, so they cancel. With
+* SEARCH high both lean toward D2, which slows D2 by half a bit-0 step and keeps the total
+* load unchanged.
 
+* The buffered node must not be called search, because SPICE names ignore case and it would
+* join the SEARCH pin into a latch that fights the pin's driver.
 XSRCHN search_n SEARCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSRCHP search_n SEARCH VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSRCBN search search_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRCBP search search_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XHALFL VDD18 half_large VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.509 l=1 ad=0.1476 as=0.1476 pd=1.598 ps=1.598 $ quarter delta
+XSRCBN search_on search_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSRCBP search_on search_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XHALFL VDD18 half_large VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5175 l=1 ad=0.1501 as=0.1501 pd=1.615 ps=1.615 $ half delta, a quarter of the bit-0 step
 XHALFS VDD18 half_small VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHSWA half_large search_n D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHSWB half_large search D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHSWB half_large search_on D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHSWC half_small search_n D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHSWD half_small search D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFIXL VDD18 fixed_large VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.509 l=1 ad=0.1476 as=0.1476 pd=1.598 ps=1.598 $ quarter delta
+XHSWD half_small search_on D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFIXL VDD18 fixed_large VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5175 l=1 ad=0.1501 as=0.1501 pd=1.615 ps=1.615 $ half delta, a quarter of the bit-0 step
 XFIXS VDD18 fixed_small VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XFSWA fixed_large VDD18 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, matches the switched pair
 XFSWB fixed_small VDD18 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

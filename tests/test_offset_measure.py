@@ -58,3 +58,42 @@ def test_sweep_offset_negative():
 def test_sweep_without_trip_fails():
     with pytest.raises(MeasureError, match="no trip in the window"):
         sweep_offset(synthetic_sweep(0.0))
+
+
+
+def search_table(high_edges):
+    """SEARCH high from 4 ns before to 4 ns after each listed clock edge, low elsewhere."""
+    stop = offset.SWEEP_START + offset.SWEEP_STEPS * offset.CLOCK
+    time = [offset.SEARCH_START - 10e-9 + index * 1e-9 for index in range(int((stop - offset.SEARCH_START) / 1e-9) + 20)]
+    search = [1.8 if any(abs(moment - edge) < 4e-9 for edge in high_edges) else 0.0 for moment in time]
+    return {"time": time, "v(vdd18)": [1.8] * len(time), "v(search)": search}
+
+
+def search_edges(count):
+    return [offset.SEARCH_START + index * offset.CLOCK for index in range(1, 1 + count)]
+
+
+def test_search_decisions_counts_six():
+    assert offset.search_decisions(search_table(search_edges(6))) == 6
+
+
+def test_search_decisions_counts_a_late_search():
+    # SEARCH still high at the first sweep edge counts as a seventh decision
+    assert offset.search_decisions(search_table(search_edges(6) + [offset.SWEEP_START])) == 7
+
+
+def test_search_decisions_counts_a_short_search():
+    assert offset.search_decisions(search_table(search_edges(5))) == 5
+
+
+def test_held_movement_is_the_span_of_the_differential():
+    table = synthetic_sweep(0.9015)
+    table["v(xdut.inp)"] = [0.905 + 1e-6 * index for index in range(len(table["time"]))]
+    # INP rises 1 uV per point, three points per step, over 101 steps
+    assert offset.held_movement(table) == pytest.approx(3e-6 * (offset.SWEEP_STEPS - 1), rel=1e-6)
+
+
+def test_held_movement_of_a_short_record_fails():
+    table = {name: values[:30] for name, values in synthetic_sweep(0.9015).items()}
+    with pytest.raises(MeasureError, match="outside the record"):
+        offset.held_movement(table)

@@ -30,6 +30,12 @@ def test_each_pair_keeps_only_its_devices(pair, expected):
     assert {path.split(".")[2] for path, *_ in chosen} == expected
 
 
+def test_sampled_ramp_gates_are_the_reference_pair():
+    text = NETLIST.replace("RAMPP TA", "ramp_p TA").replace("RAMPN TB", "ramp_n TB")
+    chosen = pairs.varied(pairs.devices(text, TOP), 2)
+    assert {path.split(".")[2] for path, *_ in chosen} == {"xm2a", "xm2b", "xm3"}
+
+
 def test_every_device_for_pair_five():
     found = pairs.devices(NETLIST, TOP)
     assert pairs.varied(found, 5) == found
