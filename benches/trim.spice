@@ -1,6 +1,6 @@
 Huacol trim span and steps
 
-.param vcm=0.9 vprior=0.95
+.param vcm=0.9 vprior=1.0
 
 * Tolerance
 * A step of 0.8 mV is read to a few microvolts only below the default relative tolerance,
@@ -84,11 +84,11 @@ save v(dout) v(vdd)
 
 * Bisect nine trip levels at once
 echo "trim: bisecting nine codes"
-let low = vector(9) * 0 + 0.85
-let high = vector(9) * 0 + 0.95
+let low = vector(9) * 0 + 0.82
+let high = vector(9) * 0 + 0.98
 let valid = 1
 let step = 0
-while step < 13
+while step < 14
   let middle = (low + high) / 2
   let level = middle[0]
   alterparam level0 = $&level
@@ -139,7 +139,7 @@ while step < 13
   let high = up * high + (1 - up) * middle
   destroy all
   let step = step + 1
-  echo "trim: step $&step of 13"
+  echo "trim: step $&step of 14"
 end
 
 * Offsets referred to INP minus RAMPP
