@@ -5,7 +5,7 @@ Huacol whole-column conversion
 .param vcm=0.9
 .param lsb={0.5/128}
 .param tclk=10n
-.param t_ramp={500n + 128*tclk - 2.5n}
+.param t_ramp={500n + 128*tclk - 4.9n}
 .param c_pd=5f
 .param iph_full=1.65n
 

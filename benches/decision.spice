@@ -36,8 +36,8 @@ rclk clk_source clk 100
 
 * ramp pair
 * RAMPP stays at the prior level for six decisions, which all go one way, then steps to the
-* level under test 2.5 ns before the timed clock edge.
-vrampp rampp_source 0 pwl(0 {prior} 157.45n {prior} 157.55n {level})
+* level under test as the clock falls before the timed edge.
+vrampp rampp_source 0 pwl(0 {prior} 155.15n {prior} 155.25n {level})
 vrampn rampn_source 0 {vcm}
 rrampp rampp_source rampp 300
 rrampn rampn_source rampn 300

@@ -38,10 +38,10 @@ rclk clk_source clk 100
 
 * ramp pair
 * RAMPP moves to VCM + sweep_top after the search, then steps down by sweep_step
-* each cycle, 2.5 ns before the clock rises. The edges take 2% of a cycle.
+* each cycle, just after the clock falls. The edges take 2% of a cycle.
 .param edge=0.02
 .func sweep_entry(t) {min(1, max(0, (t - sweep_start + 10n)/1n))}
-.func sweep_phase(t) {min(max((t - sweep_start + 2.5n)/tclk, -1), 100.5)}
+.func sweep_phase(t) {min(max((t - sweep_start + 4.9n)/tclk, -1), 100.5)}
 .func sweep_steps(u) {max(0, floor(u) + min(1, (u - floor(u))/edge) - 1)}
 brampp rampp_source 0 v = {vcm} + sweep_entry(time)*({sweep_top} - {sweep_step}*sweep_steps(sweep_phase(time)))
 vrampn rampn_source 0 {vcm}

@@ -37,10 +37,10 @@ rclk clk_source clk 100
 
 * ramp pair
 * RAMPP falls from VCM + 0.25 V to VCM - 0.25 V, so the decisions turn over mid-row as in a
-* mid-scale conversion. Steps land 2.5 ns before the clock rises and take 2% of a cycle.
+* mid-scale conversion. Steps land just after the clock falls and take 2% of a cycle.
 .param edge=0.02
 .func ramp_entry(t) {min(1, max(0, (t - ramp_start + 10n)/1n))}
-.func ramp_phase(t) {min(max((t - ramp_start + 2.5n)/tclk, -1), 127.5)}
+.func ramp_phase(t) {min(max((t - ramp_start + 4.9n)/tclk, -1), 127.5)}
 .func ramp_steps(u) {max(0, floor(u) + min(1, (u - floor(u))/edge) - 1)}
 brampp rampp_source 0 v = {vcm} + ramp_entry(time)*(0.25 - {lsb}*ramp_steps(ramp_phase(time)))
 vrampn rampn_source 0 {vcm}

@@ -33,13 +33,13 @@ chinn inn 0 170f
 * comparator's small memory of its last decision is the same for every trip level read.
 * The second tests the code at its own RAMPP level, so one transient advances nine bisections.
 * Codes per pair: 32, 32 with SEARCH high, 33, 34, 36, 40, 48, 63 and 0.
-vrampp rampp_source 0 pwl(0 {vcm} 17.4n {vcm} 17.5n {vprior} 27.4n {vprior} 27.5n {level0}
-+ 37.4n {level0} 37.5n {vprior} 47.4n {vprior} 47.5n {level1} 57.4n {level1} 57.5n {vprior}
-+ 67.4n {vprior} 67.5n {level2} 77.4n {level2} 77.5n {vprior} 87.4n {vprior} 87.5n {level3}
-+ 97.4n {level3} 97.5n {vprior} 107.4n {vprior} 107.5n {level4} 117.4n {level4} 117.5n {vprior}
-+ 127.4n {vprior} 127.5n {level5} 137.4n {level5} 137.5n {vprior} 147.4n {vprior} 147.5n {level6}
-+ 157.4n {level6} 157.5n {vprior} 167.4n {vprior} 167.5n {level7} 177.4n {level7} 177.5n {vprior}
-+ 187.4n {vprior} 187.5n {level8} 197.4n {level8})
+vrampp rampp_source 0 pwl(0 {vcm} 15.1n {vcm} 15.2n {vprior} 25.1n {vprior} 25.2n {level0}
++ 35.1n {level0} 35.2n {vprior} 45.1n {vprior} 45.2n {level1} 55.1n {level1} 55.2n {vprior}
++ 65.1n {vprior} 65.2n {level2} 75.1n {level2} 75.2n {vprior} 85.1n {vprior} 85.2n {level3}
++ 95.1n {level3} 95.2n {vprior} 105.1n {vprior} 105.2n {level4} 115.1n {level4} 115.2n {vprior}
++ 125.1n {vprior} 125.2n {level5} 135.1n {level5} 135.2n {vprior} 145.1n {vprior} 145.2n {level6}
++ 155.1n {level6} 155.2n {vprior} 165.1n {vprior} 165.2n {level7} 175.1n {level7} 175.2n {vprior}
++ 185.1n {vprior} 185.2n {level8} 195.1n {level8})
 rrampp rampp_source rampp 500
 cwrampp rampp 0 50f $ estimate
 vrampn rampn_source 0 {vcm}
@@ -52,17 +52,17 @@ xclkbuf clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 cwclk clk 0 10f $ estimate
 
 * Trim code and search through standard cells
-vcode0 code0 0 pwl(0 0 57.4n 0 57.5n {vdd} 77.4n {vdd} 77.5n 0 157.4n 0 157.5n {vdd} 177.4n {vdd}
-+ 177.5n 0)
-vcode1 code1 0 pwl(0 0 77.4n 0 77.5n {vdd} 97.4n {vdd} 97.5n 0 157.4n 0 157.5n {vdd} 177.4n {vdd}
-+ 177.5n 0)
-vcode2 code2 0 pwl(0 0 97.4n 0 97.5n {vdd} 117.4n {vdd} 117.5n 0 157.4n 0 157.5n {vdd} 177.4n {vdd}
-+ 177.5n 0)
-vcode3 code3 0 pwl(0 0 117.4n 0 117.5n {vdd} 137.4n {vdd} 137.5n 0 157.4n 0 157.5n {vdd}
-+ 177.4n {vdd} 177.5n 0)
-vcode4 code4 0 pwl(0 0 137.4n 0 137.5n {vdd} 177.4n {vdd} 177.5n 0)
-vcode5 code5 0 pwl(0 {vdd} 177.4n {vdd} 177.5n 0)
-vsearch search_level 0 pwl(0 0 37.4n 0 37.5n {vdd} 57.4n {vdd} 57.5n 0)
+vcode0 code0 0 pwl(0 0 55.1n 0 55.2n {vdd} 75.1n {vdd} 75.2n 0 155.1n 0 155.2n {vdd} 175.1n {vdd}
++ 175.2n 0)
+vcode1 code1 0 pwl(0 0 75.1n 0 75.2n {vdd} 95.1n {vdd} 95.2n 0 155.1n 0 155.2n {vdd} 175.1n {vdd}
++ 175.2n 0)
+vcode2 code2 0 pwl(0 0 95.1n 0 95.2n {vdd} 115.1n {vdd} 115.2n 0 155.1n 0 155.2n {vdd} 175.1n {vdd}
++ 175.2n 0)
+vcode3 code3 0 pwl(0 0 115.1n 0 115.2n {vdd} 135.1n {vdd} 135.2n 0 155.1n 0 155.2n {vdd}
++ 175.1n {vdd} 175.2n 0)
+vcode4 code4 0 pwl(0 0 135.1n 0 135.2n {vdd} 175.1n {vdd} 175.2n 0)
+vcode5 code5 0 pwl(0 {vdd} 175.1n {vdd} 175.2n 0)
+vsearch search_level 0 pwl(0 0 35.1n 0 35.2n {vdd} 55.1n {vdd} 55.2n 0)
 xcode0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 xcode1 code1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xcode2 code2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1

@@ -7,26 +7,42 @@ XCLKBP clkb CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XCLKDN clkd clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCLKDP clkd clkb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+XCLKEN clke clkd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns the PMOS dummies on after their switches open
+XCLKEP clke clkd VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Bias diode
-XBIAS TBIAS TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit, 2 uA
+XBIAS TBIAS TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, W=5 holds the tails' current sigma near 10 %
 XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds TBIAS against the tail drains' coupling
 
 * Sample the ramp
 * The ramp is sampled in reset and held through evaluation, so the ramp-side gates see the same
 * floating source as the held side: an evaluation kicks both gates of a pair alike, and the kick
 * cancels instead of adding to the offset of one pair only.
-XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ settles 0.5 pF to a quarter LSB within the 5 ns reset
-XSRPP ramp_p clkd RAMPP VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ PMOS half carries the ramp near 0.9 V at ss_cold
-XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the RAMPP switch
-XSRNP ramp_n clkd RAMPN VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Near 0.9 V at ss_cold a standard NMOS has little gate drive left after body effect, so the NMOS
+* is lvt and each PMOS sits in its own well on the ramp pin, without body effect.
+XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles 0.6 pF within the 5 ns reset at ss_cold
+XSRPP ramp_p clkd RAMPP RAMPP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the upper ramp levels
+XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the RAMPP switch
+XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Take back the switches' channel charge
+* The NMOS channel charge falls as the ramp rises, so what is left on ramp_p moves with the level.
+* Dummies that turn on as the switches open cancel most of it. W=3 was set by the whole-column
+* runs at 10 and 90 percent of full scale, which 50/50 splitting (W=2) left short.
+XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDRPP ramp_p clke ramp_p RAMPP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDRNP ramp_n clke ramp_n RAMPN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold the ramp
 XCRP ramp_p VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ 520 fF, equals the load of a held node so both gates of a pair move alike
 XCRN ramp_n VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ matches XCRP
 
 * Tails
 * The tail gates stay on TBIAS and a switch below each tail closes for evaluation. A gate that
 * swings with the clock dumps its charge into TBIAS, whose level then follows the corner.
-XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 50 diode units, 100 uA
-XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 50 diode units, 100 uA
+XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten times the diode, 100 uA
+XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten times the diode, 100 uA
 XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
 XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
 
@@ -72,4 +88,7 @@ CWSB source_b VSS 4f $ estimate
 CWTA tail_a VSS 3f $ estimate
 CWTB tail_b VSS 3f $ estimate
 CWCLKB clkb VSS 3f $ estimate
+CWRP ramp_p VSS 5f $ estimate, as on the held nodes
+CWRN ramp_n VSS 5f $ estimate
+CWCLKE clke VSS 2f $ estimate
 .ends comparator
