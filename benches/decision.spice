@@ -3,7 +3,7 @@ Huacol comparator decision time
 .include $ROOT/spice/huacol.spice
 
 .param vcm=0.9
-.param prior=0.93 level=0.9
+.param prior=0.91 level=0.9
 
 * supplies and bias
 vvdd33 vdd33 0 {vdd33}
@@ -75,15 +75,14 @@ save clk dout vdd18 xdut.xcomp.tail_a xdut.xcomp.tail_b
 * Time both polarities
 * Each polarity has its own history: six low decisions before a rising DOUT, six high ones
 * before a falling DOUT. Its trip level is bisected for the timed clock after that history.
-let results = vector(4)
 let polarity = 0
 while polarity < 2
   if polarity eq 0
     echo "decision: bisecting the trip after six low decisions"
-    alterparam prior = 0.93
+    alterparam prior = 0.91
   else
     echo "decision: bisecting the trip after six high decisions"
-    alterparam prior = 0.87
+    alterparam prior = 0.89
   end
   let low = 0.87
   let high = 0.93
@@ -111,6 +110,11 @@ while polarity < 2
   let trip = (low + high) / 2
   let trip_mv = (trip - 0.9) * 1e3
   echo "decision: trip $&trip_mv mV from VCM"
+  if polarity eq 0
+    set rise_trip = "$&trip_mv"
+  else
+    set fall_trip = "$&trip_mv"
+  end
 
   * Time the edge 1 mV beyond the trip
   if polarity eq 0
@@ -134,18 +138,26 @@ while polarity < 2
   meas tran tail_a_margin find margin_a at=161n
   meas tran tail_b_margin find margin_b at=161n
   let margin = (tail_a_margin + tail_b_margin - abs(tail_a_margin - tail_b_margin)) / 2
-  setplot const
-  let results[2 * polarity] = delay
-  let results[2 * polarity + 1] = margin
+  if polarity eq 0
+    set rise_delay = "$&delay"
+    set rise_margin = "$&margin"
+  else
+    set fall_delay = "$&delay"
+    set fall_margin = "$&margin"
+  end
   destroy all
   let polarity = polarity + 1
 end
 
 * Report the slower polarity
-let rise = results[0] * 1e9
-let fall = results[2] * 1e9
+let rise = $rise_delay * 1e9
+let fall = $fall_delay * 1e9
 let worst = (rise + fall + abs(rise - fall)) / 2
-let margin = (results[1] + results[3] - abs(results[1] - results[3])) / 2 * 1e3
+let margin = ($rise_margin + $fall_margin - abs($rise_margin - $fall_margin)) / 2 * 1e3
+let trip_after_low = $rise_trip
+let trip_after_high = $fall_trip
+echo "trip_after_low_mv = $&trip_after_low"
+echo "trip_after_high_mv = $&trip_after_high"
 echo "decision_rise_ns = $&rise"
 echo "decision_fall_ns = $&fall"
 echo "decision_ns = $&worst"

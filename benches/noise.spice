@@ -1,188 +1,312 @@
 Huacol read noise estimate
 
-.param vcm=0.9
-.param reset_level=1.7
+.include $ROOT/spice/huacol.spice
 
-* Supplies and references
+.param vcm=0.9
+.param col_level=1.7
+.param sample_interval=400n
+.param step=1m
+.param first_charge=0.3f
+.param second_charge=0.03f
+.param edge=0.5n
+.param kick_delay=0.3n
+
+* feed the supplies and references
 vvdd33 vdd33 0 {vdd33}
 vvdd18 vdd18 0 {vdd}
 vvcm vcm_source 0 {vcm}
 vhigh high 0 {vdd}
-vcol_source col_source 0 {reset_level}
+vcol col_source 0 {col_level}
 bkelvin kelvin 0 v=temper+273.15
 
-* Follower at the reset level
-* A noiseless 1 Gohm holds FD at the reset level while the reset device is off,
-* because junction gmin would otherwise pull the floating diffusion down.
+* pass the parameters to the control block
+vsample_interval sample_interval_value 0 {sample_interval}
+vstep step_value 0 {step}
+vfirst_charge first_charge_value 0 {first_charge}
+vsecond_charge second_charge_value 0 {second_charge}
+
+* hold the column as SHS opens
+* The pixel sits at its reset level with the reset device off, and SHR and AZ are open, so the
+* column has its lightest load and widest noise band. This overstates the sample at SHR, where
+* both plates still load the column. FD and the floating top plates are held by noiseless
+* 1 Gohm resistors, because the operating point needs a path for them. The FD reset noise
+* is not a term, because both samples follow the same reset and it cancels.
+* The row select and the SHS switch's NMOS are fully on, and the kit reads their channel noise
+* low (see the measurement). The level shifters' fully-on output NMOS read negative noise, but
+* they reach COL only through the switch gates, where their drain resistance brings under a
+* millionth of the column's noise power.
 vfd fd_source 0 {vdd33} ac 1
 rfd fd_source xpixel.fd 1G noisy=0
-rpd vdd33 pd 1k
+cpd pd 0 5f
+rpd vdd33 pd 1G
 rrst_n vdd33 rst_n 1k
 rtx 0 tx 1k
 rrs vdd33 rs 1k
-ibias_follower vdd33 ibias_follower 1u
-xpixel pd col rst_n tx rs vdd33 0 pixel
-ccol col 0 1p $ column line of the array
-xsink_follower col ibias_follower tbias_follower 0 column_sink
-rvcm_follower vcm_source vcm_follower 50
-rshr_follower high shr_follower 200
-rshs_follower high shs_follower 200
-raz_follower high az_follower 200
-rtm_follower 0 tm_follower 200
-xcds_follower col shr_follower shs_follower tm_follower az_follower vcm_follower inp_follower inn_follower
-+ vdd33 vdd18 0 cds
-xcomp_follower inp_follower inn_follower vcm_follower vcm_follower 0 tbias_follower d1_follower d2_follower
-+ outp_follower outn_follower vdd18 0 comparator
+xpixel pd col_pixel rst_n tx rs vdd33 0 pixel
+ccol_near col_pixel 0 0.5p
+rcol col_pixel col 200
+ccol_far col 0 0.5p
+ibias_f vdd33 ibias_f 1u
+rvcm_f vcm_source vcm_f 50
+rclk_f 0 clk_f 100
+raz_f 0 az_f 200
+rshr_f 0 shr_f 200
+rshs_f high shs_f 200
+rtm_f 0 tm_f 200
+rrampp_f vcm_source rampp_f 300
+rrampn_f vcm_source rampn_f 300
+xf col ibias_f vcm_f rampp_f rampn_f clk_f az_f shr_f shs_f tm_f 0 0 0 0 0 0 vdd18
++ dout_f vdd33 vdd18 0 huacol
+cdout_f dout_f 0 5f
+rinp_f vcm_f xf.inp 1G noisy=0
+rinn_f vcm_f xf.inn 1G noisy=0
+rbottom_f col xf.xcds.bottom_r 1G noisy=0
+ibottom_f 0 xf.xcds.bottom_r dc 0 ac 0
 
-* CDS gain with AZ open
-* The top plates are held by noiseless 1 Gohm resistors, because they float
-* once AZ opens and the operating point needs a path for them.
-vcol_gain col_gain_source 0 {reset_level} ac 1
-rcol_gain col_gain_source col_gain 1k
-ibias_gain vdd33 ibias_gain 1u
-xsink_gain col_gain ibias_gain tbias_gain 0 column_sink
-rvcm_gain vcm_source vcm_gain 50
-rshr_gain high shr_gain 200
-rshs_gain high shs_gain 200
-raz_gain 0 az_gain 200
-rtm_gain 0 tm_gain 200
-xcds_gain col_gain shr_gain shs_gain tm_gain az_gain vcm_gain inp_gain inn_gain vdd33 vdd18 0 cds
-rinp_gain vcm_gain inp_gain 1G noisy=0
-rinn_gain vcm_gain inn_gain 1G noisy=0
-xcomp_gain inp_gain inn_gain vcm_gain vcm_gain 0 tbias_gain d1_gain d2_gain outp_gain outn_gain vdd18 0 comparator
+* open AZ on a driven column
+* A 1 A AC current into a node reads back its capacitance. With the plates below at AC ground
+* the reading is Cs + Ch + Ctop, and kT over it bounds the charge that AZ leaves on the top
+* plate. A column that moves with the switch noise would leave less.
+rcol_a col_source col_a 1k
+ibias_a vdd33 ibias_a 1u
+rvcm_a vcm_source vcm_a 50
+rclk_a 0 clk_a 100
+raz_a 0 az_a 200
+rshr_a high shr_a 200
+rshs_a high shs_a 200
+rtm_a 0 tm_a 200
+rrampp_a vcm_source rampp_a 300
+rrampn_a vcm_source rampn_a 300
+xa col_a ibias_a vcm_a rampp_a rampn_a clk_a az_a shr_a shs_a tm_a 0 0 0 0 0 0 vdd18
++ dout_a vdd33 vdd18 0 huacol
+cdout_a dout_a 0 5f
+rinp_a vcm_a xa.inp 1G noisy=0
+rinn_a vcm_a xa.inn 1G noisy=0
+iinp_a 0 xa.inp dc 0 ac 1
 
-* Top-plate capacitance as AZ opens
-* A 1 A AC current into a node reads back its capacitance.
-rcol_az col_source col_az 1k
-ibias_az vdd33 ibias_az 1u
-xsink_az col_az ibias_az tbias_az 0 column_sink
-rvcm_az vcm_source vcm_az 50
-rshr_az high shr_az 200
-rshs_az high shs_az 200
-raz_az 0 az_az 200
-rtm_az 0 tm_az 200
-xcds_az col_az shr_az shs_az tm_az az_az vcm_az inp_az inn_az vdd33 vdd18 0 cds
-rinp_az vcm_az inp_az 1G noisy=0
-rinn_az vcm_az inn_az 1G noisy=0
-iinp_az 0 inp_az dc 0 ac 1
-xcomp_az inp_az inn_az vcm_az vcm_az 0 tbias_az d1_az d2_az outp_az outn_az vdd18 0 comparator
+* start the evaluation
+* CLK is held high, and noiseless 1 kohm loads hold D1 and D2 near VSS as reset leaves them.
+* The held nodes and the sampled ramp nodes are fed through noiseless resistors, so only the
+* comparator's own devices and its bias make noise here.
+rcol_s col_source col_s 1k
+ibias_s vdd33 ibias_s 1u
+rvcm_s vcm_source vcm_s 50
+rclk_s high clk_s 100
+raz_s 0 az_s 200
+rshr_s 0 shr_s 200
+rshs_s 0 shs_s 200
+rtm_s 0 tm_s 200
+rrampp_s vcm_source rampp_s 300
+rrampn_s vcm_source rampn_s 300
+xs col_s ibias_s vcm_s rampp_s rampn_s clk_s az_s shr_s shs_s tm_s 0 0 0 0 0 0 vdd18
++ dout_s vdd33 vdd18 0 huacol
+cdout_s dout_s 0 5f
+vinp_s inp_s_source 0 {vcm} ac 1
+rinp_s inp_s_source xs.inp 1 noisy=0
+rinn_s vcm_s xs.inn 1 noisy=0
+rramp_p_s vcm_s xs.xcomp.ramp_p 1G noisy=0
+rramp_n_s vcm_s xs.xcomp.ramp_n 1G noisy=0
+rd1_s xs.d1 0 1k noisy=0
+rd2_s xs.d2 0 1k noisy=0
+id1_s 0 xs.d1 dc 0 ac 0
+ioutp_s 0 xs.outp dc 0 ac 0
+iramp_s 0 xs.xcomp.ramp_p dc 0 ac 0
 
-* Bottom-plate capacitance as SHR opens
-rcol_hold col_source col_hold 1k
-ibias_hold vdd33 ibias_hold 1u
-xsink_hold col_hold ibias_hold tbias_hold 0 column_sink
-rvcm_hold vcm_source vcm_hold 50
-rshr_hold 0 shr_hold 200
-rshs_hold 0 shs_hold 200
-raz_hold 0 az_hold 200
-rtm_hold 0 tm_hold 200
-xcds_hold col_hold shr_hold shs_hold tm_hold az_hold vcm_hold inp_hold inn_hold vdd33 vdd18 0 cds
-rinp_hold vcm_hold inp_hold 1G noisy=0
-rinn_hold vcm_hold inn_hold 1G noisy=0
-rbottom_hold col_hold xcds_hold.bottom_r 1G noisy=0
-ibottom_hold 0 xcds_hold.bottom_r dc 0 ac 1
-xcomp_hold inp_hold inn_hold vcm_hold vcm_hold 0 tbias_hold d1_hold d2_hold outp_hold outn_hold vdd18 0 comparator
+* hold the latch as it regenerates
+* D1, D2, OUTP and OUTN are held through noiseless 10 ohm resistors at the levels that the
+* clocked copies reach, so the current in the output resistors is the latch's own noise
+* current and its cross-coupled transconductance.
+rcol_l col_source col_l 1k
+ibias_l vdd33 ibias_l 1u
+rvcm_l vcm_source vcm_l 50
+rclk_l high clk_l 100
+raz_l 0 az_l 200
+rshr_l 0 shr_l 200
+rshs_l 0 shs_l 200
+rtm_l 0 tm_l 200
+rrampp_l vcm_source rampp_l 300
+rrampn_l vcm_source rampn_l 300
+xl col_l ibias_l vcm_l rampp_l rampn_l clk_l az_l shr_l shs_l tm_l 0 0 0 0 0 0 vdd18
++ dout_l vdd33 vdd18 0 huacol
+cdout_l dout_l 0 5f
+rinp_l vcm_l xl.inp 1 noisy=0
+rinn_l vcm_l xl.inn 1 noisy=0
+rramp_p_l vcm_l xl.xcomp.ramp_p 1G noisy=0
+rramp_n_l vcm_l xl.xcomp.ramp_n 1G noisy=0
+vd_l d_level 0 1.3
+rd1_l d_level xl.d1 10 noisy=0
+rd2_l d_level xl.d2 10 noisy=0
+voutp_l outp_level 0 0.8
+voutn_l outn_level 0 0.8 ac 1
+routp_l outp_level xl.outp 10 noisy=0
+routn_l outn_level xl.outn 10 noisy=0
 
-* Comparator at the start of evaluation
-* CLK is held high and noiseless 1 kohm loads hold D1 and D2 near VSS, as at
-* the end of reset. The sampled ramp nodes and the held inputs are fed through
-* noiseless resistors, so only the comparator's own devices make noise here.
-vinp_start inp_start_source 0 {vcm} ac 1
-rinp_start inp_start_source inp_start 100 noisy=0
-rinn_start vcm_source inn_start 100 noisy=0
-rrampp_start vcm_source rampp_start 300
-rrampn_start vcm_source rampn_start 300
-rramp_p_start rampp_start xcomp_start.ramp_p 1G noisy=0
-rramp_n_start rampn_start xcomp_start.ramp_n 1G noisy=0
-rclk_start high clk_start 100
-rd1_start d1_start 0 1k noisy=0
-rd2_start d2_start 0 1k noisy=0
-rcol_start col_source col_start 1k
-ibias_start vdd33 ibias_start 1u
-xsink_start col_start ibias_start tbias_start 0 column_sink
-xcomp_start inp_start inn_start rampp_start rampn_start clk_start tbias_start d1_start d2_start
-+ outp_start outn_start vdd18 0 comparator
-rtrim5_start high trim5_start 200
-xtrim_start d1_start d2_start 0 0 0 0 0 trim5_start 0 vdd18 0 trim
-xlatch_start outp_start outn_start dout_start vdd18 0 sr_latch
+* clock four comparators once
+* They decide once from reset: the held input a step above VCM, a step below, and at VCM with
+* a test charge put on D1 or on OUTP as evaluation starts. The held nodes float on the CDS
+* capacitors through 1 Gohm, so they take the kickback as in conversion.
+.subckt noise_clocked col ibias vcm_source clk inp_level vdd33 vdd18 vss
+rvcm vcm_source vcm 50
+rclk clk clk_pin 100
+raz vss az 200
+rshr vss shr 200
+rshs vss shs 200
+rtm vss tm 200
+rrampp vcm_source rampp 300
+rrampn vcm_source rampn 300
+xdut col ibias vcm rampp rampn clk_pin az shr shs tm vss vss vss vss vss vss vdd18
++ dout vdd33 vdd18 vss huacol
+cdout dout vss 5f
+rinp inp_level xdut.inp 1G noisy=0
+rinn vcm_source xdut.inn 1G noisy=0
+.ends noise_clocked
 
-* Ramp capacitance as CLK rises
-rrampp_ramp vcm_source rampp_ramp 300
-rrampn_ramp vcm_source rampn_ramp 300
-rramp_p_ramp rampp_ramp xcomp_ramp.ramp_p 1G noisy=0
-rramp_n_ramp rampn_ramp xcomp_ramp.ramp_n 1G noisy=0
-iramp_ramp 0 xcomp_ramp.ramp_p dc 0 ac 1
-rinp_ramp vcm_source inp_ramp 100
-rinn_ramp vcm_source inn_ramp 100
-rclk_ramp high clk_ramp 100
-rcol_ramp col_source col_ramp 1k
-ibias_ramp vdd33 ibias_ramp 1u
-xsink_ramp col_ramp ibias_ramp tbias_ramp 0 column_sink
-xcomp_ramp inp_ramp inn_ramp rampp_ramp rampn_ramp clk_ramp tbias_ramp d1_ramp d2_ramp
-+ outp_ramp outn_ramp vdd18 0 comparator
-rtrim5_ramp high trim5_ramp 200
-xtrim_ramp d1_ramp d2_ramp 0 0 0 0 0 trim5_ramp 0 vdd18 0 trim
-xlatch_ramp outp_ramp outn_ramp dout_ramp vdd18 0 sr_latch
+vclk_t clk_t 0 pulse(0 {vdd} {edge} 100p 100p 4.9n 10n)
+vinp_high inp_high 0 {vcm+step}
+vinp_low inp_low 0 {vcm-step}
+rcol_t col_source col_t 1k
+ibias_high vdd33 ibias_high 1u
+ibias_low vdd33 ibias_low 1u
+ibias_first vdd33 ibias_first 1u
+ibias_second vdd33 ibias_second 1u
+xhigh col_t ibias_high vcm_source clk_t inp_high vdd33 vdd18 0 noise_clocked
+xlow col_t ibias_low vcm_source clk_t inp_low vdd33 vdd18 0 noise_clocked
+xfirst col_t ibias_first vcm_source clk_t vcm_source vdd33 vdd18 0 noise_clocked
+xsecond col_t ibias_second vcm_source clk_t vcm_source vdd33 vdd18 0 noise_clocked
+ifirst 0 xfirst.xdut.d1 pwl(0 0 {edge+kick_delay} 0 {edge+kick_delay+5p} {first_charge/15p}
++ {edge+kick_delay+15p} {first_charge/15p} {edge+kick_delay+20p} 0)
+isecond 0 xsecond.xdut.outp pwl(0 0 {edge+kick_delay} 0 {edge+kick_delay+5p} {second_charge/15p}
++ {edge+kick_delay+15p} {second_charge/15p} {edge+kick_delay+20p} 0)
 
-* Clocked comparator for the integration time
-vclk_time clk_time_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-rclk_time clk_time_source clk_time 100
-vinp_time inp_time_source 0 {vcm+1m}
-rinp_time inp_time_source inp_time 1k
-cinp_time inp_time 0 500f
-rinn_time vcm_source inn_time 1k
-cinn_time inn_time 0 500f
-rrampp_time vcm_source rampp_time 300
-rrampn_time vcm_source rampn_time 300
-rcol_time col_source col_time 1k
-ibias_time vdd33 ibias_time 1u
-xsink_time col_time ibias_time tbias_time 0 column_sink
-xcomp_time inp_time inn_time rampp_time rampn_time clk_time tbias_time d1_time d2_time
-+ outp_time outn_time vdd18 0 comparator
-rtrim5_time high trim5_time 200
-xtrim_time d1_time d2_time 0 0 0 0 0 trim5_time 0 vdd18 0 trim
-xlatch_time outp_time outn_time dout_time vdd18 0 sr_latch
+* start every output latch with DOUT low
+* Its state sets the load on OUTP and OUTN, so it must be the same in every copy, and it is
+* low before the ramp crosses the held level.
+.nodeset v(xf.xlatch.q_n)={vdd} v(xf.xlatch.q)=0 v(xa.xlatch.q_n)={vdd} v(xa.xlatch.q)=0
+.nodeset v(xs.xlatch.q_n)={vdd} v(xs.xlatch.q)=0 v(xl.xlatch.q_n)={vdd} v(xl.xlatch.q)=0
+.nodeset v(xhigh.xdut.xlatch.q_n)={vdd} v(xhigh.xdut.xlatch.q)=0
+.nodeset v(xlow.xdut.xlatch.q_n)={vdd} v(xlow.xdut.xlatch.q)=0
+.nodeset v(xfirst.xdut.xlatch.q_n)={vdd} v(xfirst.xdut.xlatch.q)=0
+.nodeset v(xsecond.xdut.xlatch.q_n)={vdd} v(xsecond.xdut.xlatch.q)=0
 
 .control
 set num_threads=1
 option noinit
 echo "note: read noise is a .noise estimate of a sampled circuit, not a transient figure"
 
-* Find the operating point
+* find the operating point
 op
-print v(col) v(xpixel.fd) v(d1_start) v(d2_start)
+print v(col) v(xpixel.fd) v(xs.d1) v(xs.d2)
 let kelvin = v(kelvin)
+let sample_interval_ns = 1e9*v(sample_interval_value)
 print kelvin
+print sample_interval_ns
+set kelvin = "$&kelvin"
+let step = v(step_value)
+let first_charge = v(first_charge_value)
+let second_charge = v(second_charge_value)
+set step = "$&step"
+set first_charge = "$&first_charge"
+set second_charge = "$&second_charge"
 
-* Read the CDS gain and capacitances
+* read the CDS gain, the comparator gm and the AZ capacitance
 ac lin 1 1meg 1meg
-let cds_gain = mag(v(inn_gain)/v(col_gain))
-let az_capacitance_ff = 1e15/(2*pi*1e6*mag(v(inp_az)))
-let hold_capacitance_ff = 1e15/(2*pi*1e6*mag(v(xcds_hold.bottom_r)))
-let ramp_capacitance_ff = 1e15/(2*pi*1e6*mag(v(xcomp_ramp.ramp_p)))
+let cds_gain = mag(v(xf.inp)/v(col))
+let comparator_gm_us = 1e6*mag(v(xs.d1) - v(xs.d2))/mag(v(xs.inp))/1e3
+let az_capacitance_ff = 1e15/(2*pi*1e6*mag(v(xa.inp)))
 print cds_gain
+print comparator_gm_us
 print az_capacitance_ff
+
+* read the hold and first-stage capacitances
+* SHR leaves kT/C on its bottom plate with the top plate floating. The reading takes COL as
+* AC ground, which bounds the charge left, as for AZ.
+alter vfd ac = 0
+alter vinp_s ac = 0
+alter iinp_a ac = 0
+alter voutn_l ac = 0
+alter ibottom_f ac = 1
+alter id1_s ac = 1
+ac lin 1 1meg 1meg
+let hold_capacitance_ff = 1e15/(2*pi*1e6*mag(v(xf.xcds.bottom_r)))
+let first_stage_capacitance_ff = 1e15*imag(1/v(xs.d1))/(2*pi*1e6)
 print hold_capacitance_ff
+print first_stage_capacitance_ff
+
+* read the output capacitance
+alter ibottom_f ac = 0
+alter id1_s ac = 0
+alter ioutp_s ac = 1
+ac lin 1 1meg 1meg
+let output_capacitance_ff = 1e15*imag(1/v(xs.outp))/(2*pi*1e6)
+print output_capacitance_ff
+
+* read the sampled ramp capacitance
+* It is read as evaluation starts, just after the sampling switch opens.
+alter ioutp_s ac = 0
+alter iramp_s ac = 1
+ac lin 1 1meg 1meg
+let ramp_capacitance_ff = 1e15/(2*pi*1e6*mag(v(xs.xcomp.ramp_p)))
 print ramp_capacitance_ff
 
-* Time the integration
-tran 5p 12n
-meas tran start_time when v(d1_time)=0.02 rise=1 from=5n
-meas tran end_time when v(outp_time)=0.18 rise=1 from=5n
-let integration_ns = 1e9*(end_time - start_time)
-print integration_ns
+* compare the input step with the test charges
+* Every copy is read once the largest output split reaches 100 mV. Regeneration then carries
+* all of them alike, and none has left its linear range. The gain per volt over the gain per
+* coulomb on D1 is the integral of gm over the decision, and a charge on OUTP is weighed
+* against one on D1. This treats the comparator as linear about its decision and weighs every
+* charge as if it came at the start of evaluation, which is the approximation of the
+* comparator terms.
+tran 5p 4n 0 10p
+let high_split = v(xhigh.xdut.outp) - v(xhigh.xdut.outn)
+let low_split = v(xlow.xdut.outp) - v(xlow.xdut.outn)
+let first_split = v(xfirst.xdut.outp) - v(xfirst.xdut.outn)
+let second_split = v(xsecond.xdut.outp) - v(xsecond.xdut.outn)
+let larger_step = (abs(high_split) + abs(low_split) + abs(abs(high_split) - abs(low_split)))/2
+let larger_kick = (abs(first_split) + abs(second_split) + abs(abs(first_split) - abs(second_split)))/2
+let largest_split = (larger_step + larger_kick + abs(larger_step - larger_kick))/2
+let output_mean = (v(xhigh.xdut.outp) + v(xhigh.xdut.outn))/2
+let first_stage_mean = (v(xhigh.xdut.d1) + v(xhigh.xdut.d2))/2
+meas tran half_time when largest_split=0.05 rise=1
+meas tran read_time when largest_split=0.1 rise=1
+meas tran high_read find high_split at=read_time
+meas tran low_read find low_split at=read_time
+meas tran first_read find first_split at=read_time
+meas tran second_read find second_split at=read_time
+meas tran output_level find output_mean at=read_time
+meas tran first_stage_level find first_stage_mean at=read_time
+let step_gain = (high_read - low_read)/(2*$step)
+let first_gain = (first_read - (high_read + low_read)/2)/$first_charge
+let second_gain = (second_read - (high_read + low_read)/2)/$second_charge
+let gm_integral_fc_per_v = 1e15*step_gain/first_gain
+let output_weight = second_gain/first_gain
+let regeneration_ps = 1e12*(read_time - half_time)/log(2)
+print gm_integral_fc_per_v
+print output_weight
+print regeneration_ps
 
-* SHR opens at cycle 84 and SHS at cycle 124 of the row
-let sample_interval_ns = 400
-print sample_interval_ns
+* read the latch at the levels of regeneration
+* The latch term takes its noise current over the time constant measured here, so it is a
+* one-pole estimate of a gm that grows through regeneration.
+alter vd_l dc = $&first_stage_level
+alter voutp_l dc = $&output_level
+alter voutn_l dc = $&output_level
+alter voutn_l ac = 1
+ac lin 1 1meg 1meg
+let latch_gm_us = 1e6*mag(v(xl.outp) - v(outp_level))/10/mag(v(xl.outn))
+print latch_gm_us
 
-* Take the spectra
-noise v(col) vfd dec 100 1 10g
-noise v(d1_start, d2_start) vinp_start dec 100 1k 100g
+* take the spectra
+alter vfd ac = 1
+alter vinp_s ac = 1
+noise v(col) vfd dec 100 1 10g 1
+setplot previous
 set wr_singlescale
-setplot noise1
-wrdata follower_spectrum.txt onoise_spectrum
-setplot noise3
+wrdata follower_spectrum.txt onoise_spectrum onoise.m.xpixel.xmrs.msky130_fd_pr__nfet_g5v0d10v5.id
+noise v(xs.d1, xs.d2) vinp_s dec 100 1 100g
+setplot previous
 wrdata comparator_spectrum.txt inoise_spectrum
+noise v(xl.outp, outp_level) voutn_l dec 100 1 100g
+setplot previous
+let latch_current = onoise_spectrum/10
+wrdata latch_spectrum.txt latch_current
 .endc
 .end

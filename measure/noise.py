@@ -12,18 +12,20 @@ BOLTZMANN = 1.380649e-23
 POINTS_PER_PERIOD = 20
 MAX_POINTS = 4_000_000
 
-SCALARS = ["kelvin", "cds_gain", "az_capacitance_ff", "hold_capacitance_ff", "ramp_capacitance_ff",
-           "integration_ns", "sample_interval_ns"]
+SCALARS = ["kelvin", "sample_interval_ns", "cds_gain", "az_capacitance_ff", "hold_capacitance_ff",
+           "ramp_capacitance_ff", "comparator_gm_us", "first_stage_capacitance_ff",
+           "output_capacitance_ff", "gm_integral_fc_per_v", "output_weight", "regeneration_ps"]
 FOLLOWER_SPECTRUM = "follower_spectrum.txt"
 COMPARATOR_SPECTRUM = "comparator_spectrum.txt"
+LATCH_SPECTRUM = "latch_spectrum.txt"
 
 
 class MeasureError(ValueError):
     pass
 
 
-def read_spectrum(path):
-    """Frequency and noise density (per root hertz) from a two-column wrdata file."""
+def read_spectrum(path, columns=1):
+    """Frequency and the given number of noise densities (per root hertz) from a wrdata file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"the spectrum {path} is missing")
@@ -31,17 +33,19 @@ def read_spectrum(path):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"the spectrum {path} is not a table of numbers: {error}") from None
-    if table.shape[0] < 10 or table.shape[1] < 2:
-        raise MeasureError(f"the spectrum {path} has {table.shape[0]} rows of {table.shape[1]} columns")
-    frequency, density = table[:, 0], table[:, 1]
-    if not np.all(np.isfinite(table[:, :2])):
+    if table.shape[0] < 10 or table.shape[1] != columns + 1:
+        raise MeasureError(f"the spectrum {path} has {table.shape[0]} rows of {table.shape[1]} columns, "
+                           f"not 10 or more rows of {columns + 1}")
+    if not np.all(np.isfinite(table)):
         raise MeasureError(f"the spectrum {path} has a value that is not finite, as a negative noise power "
                            "from a fully-on thick-oxide switch gives in this kit")
+    frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
         raise MeasureError(f"the spectrum {path} has a frequency that does not rise")
-    if np.any(density < 0):
+    densities = table[:, 1:]
+    if np.any(densities < 0):
         raise MeasureError(f"the spectrum {path} has a negative density, as a fully-on thick-oxide switch gives in this kit")
-    return frequency, density
+    return (frequency, *densities.T)
 
 
 def _weighted_power(frequency, density, weight, period):
@@ -63,12 +67,16 @@ def _weighted_power(frequency, density, weight, period):
     return float(np.sum((integrand[1:] + integrand[:-1]) * np.diff(grid)) / 2)
 
 
-def cds_rms(frequency, density, delay):
-    """RMS of a noise density sampled twice, delay seconds apart, and subtracted: weight 4 sin^2(pi f delay)."""
+def cds_power(frequency, density, delay):
+    """Power of a noise density sampled twice, delay seconds apart, and subtracted: weight 4 sin^2(pi f delay)."""
     if delay <= 0:
         raise MeasureError("the time between the two samples must be positive")
-    power = _weighted_power(frequency, density, lambda grid: 4 * np.sin(np.pi * grid * delay) ** 2, 1 / delay)
-    return math.sqrt(power)
+    return _weighted_power(frequency, density, lambda grid: 4 * np.sin(np.pi * grid * delay) ** 2, 1 / delay)
+
+
+def cds_rms(frequency, density, delay):
+    """RMS of a noise density after correlated double sampling."""
+    return math.sqrt(cds_power(frequency, density, delay))
 
 
 def integrator_rms(frequency, density, time):
@@ -76,6 +84,20 @@ def integrator_rms(frequency, density, time):
     if time <= 0:
         raise MeasureError("the integration time must be positive")
     power = _weighted_power(frequency, density, lambda grid: np.sinc(grid * time) ** 2, 1 / time)
+    return math.sqrt(power)
+
+
+def regeneration_charge(frequency, density, time_constant):
+    """RMS charge that a noise current density leaves on a node regenerating with the given time constant.
+
+    A current i at time t counts as i exp(-t / time_constant) at the start of
+    regeneration, so the weight is time_constant^2 / (1 + (2 pi f time_constant)^2).
+    """
+    if time_constant <= 0:
+        raise MeasureError("the regeneration time constant must be positive")
+    power = _weighted_power(frequency, density,
+                            lambda grid: time_constant ** 2 / (1 + (2 * np.pi * grid * time_constant) ** 2),
+                            1 / time_constant)
     return math.sqrt(power)
 
 
@@ -107,31 +129,65 @@ def scalar(log, name):
     return value
 
 
-def read_noise(values, follower, comparator):
+def comparator_terms(values, spectrum, latch):
+    """The comparator's noise terms at its input, in volts rms.
+
+    The first stage integrates its input-referred density over the time in
+    which gm, as it stood at the start of evaluation, would give the measured
+    integral of gm. Reset leaves kT/C on D1, D2, OUTP and OUTN, and the latch
+    adds the charge of its noise current (latch, per output node) over its
+    regeneration time constant. A charge on OUTP counts output_weight times a
+    charge on D1, and a charge on D1 over the integral of gm is a voltage at
+    the input.
+    """
+    kelvin = values["kelvin"]
+    gm_integral = values["gm_integral_fc_per_v"] * 1e-15
+    weight = values["output_weight"]
+    integration_time = gm_integral / (values["comparator_gm_us"] * 1e-6)
+    reset_charge = 2 * BOLTZMANN * kelvin * (values["first_stage_capacitance_ff"]
+                                             + weight ** 2 * values["output_capacitance_ff"]) * 1e-15
+    latch_charge = 2 * (weight * regeneration_charge(*latch, values["regeneration_ps"] * 1e-12)) ** 2
+    return {
+        "comparator_integration_mv": integrator_rms(*spectrum, integration_time),
+        "comparator_reset_mv": math.sqrt(reset_charge) / gm_integral,
+        "comparator_latch_mv": math.sqrt(latch_charge) / gm_integral,
+    }, integration_time
+
+
+def read_noise(values, follower, comparator, latch):
     """Every term referred to the held differential, in volts rms, with their total.
 
-    values holds the SCALARS, and follower and comparator are (frequency,
-    density) pairs: the column spectrum and the comparator's input-referred one.
+    values holds the SCALARS. follower is (frequency, column density, row-select
+    density), comparator is (frequency, input-referred density) and latch is
+    (frequency, noise current density on one output node).
     """
     kelvin = values["kelvin"]
     gain = values["cds_gain"]
     if not 0 < gain < 1:
         raise MeasureError(f"the CDS gain {gain} lies outside 0 to 1")
+    frequency, column, row_select = follower
+    delay = values["sample_interval_ns"] * 1e-9
+
+    # The kit reads the channel noise of the fully-on row select low, so its share is counted twice.
+    follower_power = cds_power(frequency, column, delay) + cds_power(frequency, row_select, delay)
+
+    parts, integration_time = comparator_terms(values, comparator, latch)
     terms = {
-        "follower_mv": gain * cds_rms(*follower, values["sample_interval_ns"] * 1e-9),
+        "follower_mv": gain * math.sqrt(follower_power),
         "az_ktc_mv": math.sqrt(2) * ktc_rms(values["az_capacitance_ff"] * 1e-15, kelvin),
         "hold_ktc_mv": math.sqrt(2) * gain * ktc_rms(values["hold_capacitance_ff"] * 1e-15, kelvin),
         "ramp_ktc_mv": math.sqrt(2) * ktc_rms(values["ramp_capacitance_ff"] * 1e-15, kelvin),
-        "comparator_noise_mv": integrator_rms(*comparator, values["integration_ns"] * 1e-9),
+        "comparator_noise_mv": total(*parts.values()),
     }
     terms["read_noise_mv"] = total(*terms.values())
-    return terms
+    terms.update(parts)
+    return terms, integration_time
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or "")
     if not os.environ.get("SIGNOFF_DIR"):
         raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
 
     # read the deck's figures and spectra
     print(f"reading the noise run in {folder}", flush=True)
@@ -140,12 +196,17 @@ def main():
         raise MeasureError(f"the log {log_path} is missing")
     log = log_path.read_text()
     values = {name: scalar(log, name) for name in SCALARS}
-    follower = read_spectrum(folder / FOLLOWER_SPECTRUM)
+    follower = read_spectrum(folder / FOLLOWER_SPECTRUM, columns=2)
     comparator = read_spectrum(folder / COMPARATOR_SPECTRUM)
+    latch = read_spectrum(folder / LATCH_SPECTRUM)
 
     # refer every term to the held differential
-    for name, value in read_noise(values, follower, comparator).items():
+    terms, integration_time = read_noise(values, follower, comparator, latch)
+    print(f"integration_ns = {integration_time * 1e9:.6g}", flush=True)
+    for name, value in terms.items():
         print(f"{name} = {value * 1e3:.6g}", flush=True)
+    print("note: every figure is a .noise estimate of a sampled circuit, in mV rms at the held differential",
+          flush=True)
 
 
 if __name__ == "__main__":

@@ -27,11 +27,12 @@ XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 
 * Take back the switches' channel charge
 * The NMOS channel charge falls as the ramp rises, so what is left on ramp_p moves with the level.
-* Dummies that turn on as the switches open cancel most of it. W=3 was set by the whole-column
-* runs at 10 and 90 percent of full scale, which 50/50 splitting (W=2) left short.
-XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Dummies that turn on as the switches open take most of it back. The switch opens fast against
+* the 0.5 pF hold, so most of its charge lands there, and the NMOS dummies are full size rather
+* than half, as whole-column runs at 90 percent of full scale showed.
+XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDRPP ramp_p clke ramp_p RAMPP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDRNP ramp_n clke ramp_n RAMPN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Hold the ramp

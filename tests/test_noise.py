@@ -7,31 +7,72 @@ import pytest
 
 from measure import noise
 
+KT = noise.BOLTZMANN * 300.0
 
-def white(tmp_path, level, start=1.0, stop=1e11, points=20001):
+VALUES = {
+    "kelvin": 300.0,
+    "sample_interval_ns": 400.0,
+    "cds_gain": 0.8,
+    "az_capacitance_ff": 1200.0,
+    "hold_capacitance_ff": 700.0,
+    "ramp_capacitance_ff": 550.0,
+    "comparator_gm_us": 500.0,
+    "first_stage_capacitance_ff": 100.0,
+    "output_capacitance_ff": 20.0,
+    "gm_integral_fc_per_v": 500.0,
+    "output_weight": 5.0,
+    "regeneration_ps": 100.0,
+}
+
+
+def white(level, start=1.0, stop=1e11, points=20001):
     frequency = np.logspace(math.log10(start), math.log10(stop), points)
-    path = tmp_path / "spectrum.txt"
-    np.savetxt(path, np.column_stack([frequency, np.full_like(frequency, level)]))
+    return frequency, np.full_like(frequency, level)
+
+
+def write_table(path, *columns):
+    np.savetxt(path, np.column_stack(columns))
     return path
 
 
-def test_integrator_of_white_noise(tmp_path):
+def test_integrator_of_white_noise():
     # A white density S seen over T integrates to S^2 / (2 T).
-    frequency, density = noise.read_spectrum(white(tmp_path, 10e-9))
-    assert noise.integrator_rms(frequency, density, 1e-9) == pytest.approx(10e-9 * math.sqrt(0.5e9), rel=0.02)
+    assert noise.integrator_rms(*white(10e-9), 1e-9) == pytest.approx(10e-9 * math.sqrt(0.5e9), rel=0.02)
 
 
-def test_cds_of_white_noise(tmp_path):
+def test_integrator_passes_a_band_at_its_first_sidelobe():
+    # An integrator of 1 ns passes 1.5 GHz with a power gain of (1 / (1.5 pi))^2.
+    frequency = np.linspace(1e6, 3e9, 30001)
+    density = np.where((frequency >= 1.49e9) & (frequency <= 1.51e9), 1e-9, 1e-15)
+    power = noise.integrator_rms(frequency, density, 1e-9) ** 2
+    assert power == pytest.approx(1e-18 * 2e7 / (1.5 * math.pi) ** 2, rel=0.02)
+
+
+def test_cds_of_white_noise():
     # The weight 4 sin^2 averages to 2, so white noise doubles in power up to the band edge.
     frequency = np.linspace(1.0, 1e9, 400001)
     density = np.full_like(frequency, 1e-9)
     assert noise.cds_rms(frequency, density, 400e-9) == pytest.approx(1e-9 * math.sqrt(2 * 1e9), rel=0.01)
 
 
+def test_cds_weights_a_band_at_half_the_sample_rate_by_four():
+    # At f = 1 / (2 dT) the two samples are in antiphase, so the power is four times the band's.
+    frequency = np.linspace(1e3, 3e6, 30001)
+    density = np.where((frequency >= 1.2e6) & (frequency <= 1.3e6), 1e-9, 1e-15)
+    band_power = 1e-18 * 1e5
+    assert noise.cds_power(frequency, density, 400e-9) == pytest.approx(4 * band_power, rel=0.01)
+
+
 def test_cds_removes_slow_noise():
     frequency = np.linspace(1.0, 1e3, 1001)
     density = np.full_like(frequency, 1e-6)
     assert noise.cds_rms(frequency, density, 400e-9) < 1e-6 * math.sqrt(1e3) * 0.01
+
+
+def test_regeneration_charge_of_white_current():
+    # A white current S over a growth time constant tau leaves a charge of variance S tau / 4.
+    charge = noise.regeneration_charge(*white(2e-12), 100e-12)
+    assert charge == pytest.approx(math.sqrt(4e-24 * 100e-12 / 4), rel=0.02)
 
 
 def test_ktc_at_one_picofarad():
@@ -43,12 +84,51 @@ def test_total_adds_in_power():
     assert noise.total(4.0, 3.0) == pytest.approx(5.0)
 
 
+def test_comparator_terms():
+    latch = white(2e-12)
+    parts, integration_time = noise.comparator_terms(VALUES, white(10e-9), latch)
+    assert integration_time == pytest.approx(1e-9)
+    assert parts["comparator_integration_mv"] == pytest.approx(10e-9 * math.sqrt(0.5e9), rel=0.02)
+    reset = math.sqrt(2 * KT * (100e-15 + 25 * 20e-15)) / 500e-15
+    assert parts["comparator_reset_mv"] == pytest.approx(reset, rel=1e-6)
+    latch_charge = math.sqrt(4e-24 * 100e-12 / 4)
+    assert parts["comparator_latch_mv"] == pytest.approx(math.sqrt(2) * 5 * latch_charge / 500e-15, rel=0.02)
+
+
+def test_read_noise_refers_every_term_to_the_held_differential():
+    # A white column density up to F = 100 MHz, with dT F a whole number, has a CDS power of 2 F S^2.
+    frequency = np.linspace(1.0, 1e8, 200001)
+    column = np.full_like(frequency, 100e-9)
+    row_select = np.full_like(frequency, 20e-9)
+    terms, _ = noise.read_noise(VALUES, (frequency, column, row_select), white(10e-9), white(2e-12))
+    follower = 0.8 * math.sqrt(2 * 1e8 * (100e-9 ** 2 + 20e-9 ** 2))
+    assert terms["follower_mv"] == pytest.approx(follower, rel=0.01)
+    assert terms["az_ktc_mv"] == pytest.approx(math.sqrt(2 * KT / 1200e-15), rel=1e-6)
+    assert terms["hold_ktc_mv"] == pytest.approx(0.8 * math.sqrt(2 * KT / 700e-15), rel=1e-6)
+    assert terms["ramp_ktc_mv"] == pytest.approx(math.sqrt(2 * KT / 550e-15), rel=1e-6)
+    comparator = math.sqrt(sum(terms[name] ** 2 for name in
+                               ("comparator_integration_mv", "comparator_reset_mv", "comparator_latch_mv")))
+    assert terms["comparator_noise_mv"] == pytest.approx(comparator, rel=1e-9)
+    read = math.sqrt(sum(terms[name] ** 2 for name in
+                         ("follower_mv", "az_ktc_mv", "hold_ktc_mv", "ramp_ktc_mv", "comparator_noise_mv")))
+    assert terms["read_noise_mv"] == pytest.approx(read, rel=1e-9)
+
+
+def test_cds_gain_outside_its_range_fails():
+    values = dict(VALUES, cds_gain=1.2)
+    frequency, density = white(1e-9)
+    with pytest.raises(noise.MeasureError, match="CDS gain"):
+        noise.read_noise(values, (frequency, density, density), white(1e-9), white(1e-12))
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "missing"),
     ("1 2\n3 x\n", "not a table"),
     ("\n".join(f"{10 - i} 1e-9" for i in range(10)), "does not rise"),
     ("\n".join(f"{i + 1} -1e-9" for i in range(10)), "negative density"),
+    ("\n".join(f"{i + 1} nan" for i in range(10)), "not finite"),
     ("1 1e-9\n2 1e-9\n", "rows"),
+    ("\n".join(f"{i + 1} 1e-9 1e-9" for i in range(10)), "columns"),
 ])
 def test_bad_spectra_fail(tmp_path, text, message):
     path = tmp_path / "spectrum.txt"
@@ -58,6 +138,48 @@ def test_bad_spectra_fail(tmp_path, text, message):
         noise.read_spectrum(path)
 
 
+@pytest.mark.parametrize("log, message", [
+    ("cds_gain = 0.8\n", "0 times"),
+    ("kelvin = 300\nkelvin = 301\n", "2 times"),
+    ("kelvin = hot\n", "not a number"),
+    ("kelvin = -1\n", "not a positive number"),
+])
+def test_bad_log_values_fail(log, message):
+    with pytest.raises(noise.MeasureError, match=message):
+        noise.scalar(log, "kelvin")
+
+
 def test_negative_term_fails():
     with pytest.raises(noise.MeasureError):
         noise.total(1.0, -0.1)
+
+
+def test_run_without_its_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(noise.MeasureError, match="SIGNOFF_DIR"):
+        noise.main()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(noise.MeasureError, match="run.log"):
+        noise.main()
+
+
+def test_run_prints_every_figure(monkeypatch, tmp_path, capsys):
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.10e}\n" for name, value in VALUES.items()))
+    frequency, density = white(10e-9, stop=1e10, points=2001)
+    write_table(tmp_path / noise.FOLLOWER_SPECTRUM, frequency, density, density)
+    write_table(tmp_path / noise.COMPARATOR_SPECTRUM, frequency, density)
+    write_table(tmp_path / noise.LATCH_SPECTRUM, frequency, density * 1e-4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    noise.main()
+    printed = capsys.readouterr().out
+    for name in ("read_noise_mv", "comparator_noise_mv", "follower_mv", "az_ktc_mv", "hold_ktc_mv", "ramp_ktc_mv",
+                 "comparator_integration_mv", "comparator_reset_mv", "comparator_latch_mv", "integration_ns"):
+        assert f"\n{name} = " in printed
+    assert ".noise estimate" in printed
+
+
+def test_run_with_a_missing_spectrum_fails(monkeypatch, tmp_path):
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.10e}\n" for name, value in VALUES.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(noise.MeasureError, match="follower_spectrum.txt is missing"):
+        noise.main()

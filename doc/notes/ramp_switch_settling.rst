@@ -1,0 +1,58 @@
+Ramp sampling switch too weak near VCM
+======================================
+
+The comparator samples RAMPP and RAMPN onto 520 fF capacitors while CLK is low. The first switch
+was a W=0.84 CMOS pair with the PMOS well on VDD18.
+
+Failure
+-------
+
+Near 0.9 V the NMOS keeps little gate drive after body effect, and the PMOS, with its well
+0.8 V above its source, is nearly off. A schematic deck of the switch alone gave an on-resistance
+at 0.9 V of 12.8 kohm at tt, 208 kohm at ss_cold and 3.7 kohm at ff_hot. The ramp stepped 2.5 ns
+before CLK rose, so the held ramp lagged the pin by several LSB, and the lag carried a memory of
+earlier decisions. The whole-column schematic run at ss_cold read +10.3 LSB at 10 % of full
+scale, the decision bench could not find a trip point that held for the timed clock, and the
+trim bench saw the previous code's level on the first decision of each pair.
+
+Fix
+---
+
+* The NMOS is an lvt device of W=4, and the PMOS (W=4) sits in its own well on the ramp pin, so
+  it has no body effect.
+* The ramp steps just after CLK falls, which the row timing allows, so the switch has the whole
+  5 ns reset to settle.
+* Dummies take back the channel charge that a wider switch leaves on the held ramp. That charge
+  falls as the ramp level rises, so without dummies it gave a gain error. The switch opens fast
+  against the 0.5 pF hold, so most of its charge lands there, and the NMOS dummies had to be full
+  size, not the half size that an even split would need.
+
+The table gives the trip error at 90 % of full scale, which is the fine-ramp trip point minus the
+held differential, from whole-column schematic runs at level 0.9 with the ramp replaced by a
+0.1 mV staircase around the held level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - W=4 lvt NMOS and own-well PMOS, no dummies
+     - -3.87
+     - -5.44
+     -
+   * - with W=2 NMOS dummies
+     - -1.27
+     - -3.19
+     -
+   * - with W=3 NMOS dummies
+     - -0.33
+     - -2.23
+     - -0.73
+   * - with W=4 NMOS dummies (adopted)
+     - +0.38
+     - -1.33
+     - -0.43
+
+The figures at 10 % of full scale for the adopted switch are in the datasheet.
