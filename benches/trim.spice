@@ -1,6 +1,6 @@
 Huacol trim span and steps
 
-.param vcm=0.9 vprior=1.0
+.param vcm=0.9 vprior=0.82
 
 * Tolerance
 * A step of 0.8 mV is read to a few microvolts only below the default relative tolerance,
@@ -12,11 +12,11 @@ Huacol trim span and steps
 vdd vdd 0 {vdd}
 vdd33 vdd33 0 {vdd33}
 
-* Tail bias sink
-ibias vdd33 sink_gate 1u
-xsinkref sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkout tbias sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwtbias tbias 0 10f $ estimate
+* Tail bias from the column sink
+ibias vdd33 ibias 1u
+vcol col_source 0 1.6
+rcol col_source col 1k
+xsink col ibias tbias 0 column_sink
 
 * Driven inputs
 * All four inputs are driven alike here, so the offset read belongs to the comparator and
@@ -29,8 +29,10 @@ rinn inn_source inn 500
 chinn inn 0 170f
 
 * Ramp pair
-* Every code gets two clocks. The first decides low with RAMPP well above INP, so the
+* Every code gets two clocks. The first decides high with RAMPP well below INP, so the
 * comparator's small memory of its last decision is the same for every trip level read.
+* RAMPP stays within its range of 0.4 to 0.9 V and a little above, because a ramp gate far
+* above VCM starves pair A at ss_cold and slows the decision past the read.
 * The second tests the code at its own RAMPP level, so one transient advances nine bisections.
 * Codes per pair: 32, 32 with SEARCH high, 33, 34, 36, 40, 48, 63 and 0.
 vrampp rampp_source 0 pwl(0 {vcm} 15.1n {vcm} 15.2n {vprior} 25.1n {vprior} 25.2n {level0}
@@ -84,8 +86,8 @@ save v(dout) v(vdd)
 
 * Bisect nine trip levels at once
 echo "trim: bisecting nine codes"
-let low = vector(9) * 0 + 0.82
-let high = vector(9) * 0 + 0.98
+let low = vector(9) * 0 + 0.84
+let high = vector(9) * 0 + 0.96
 let valid = 1
 let step = 0
 while step < 14
@@ -123,9 +125,9 @@ while step < 14
     let test = -1
     meas tran prior find v(dout) at=$&prior_time
     meas tran test find v(dout) at=$&test_time
-    if prior gt 0.2 * full
+    if prior lt 0.8 * full
       let valid = 0
-      echo "trim: error, the low decision before pair $&pair read $&prior V"
+      echo "trim: error, the high decision before pair $&pair read $&prior V"
     end
     if test lt -0.1 or test gt full + 0.1
       let valid = 0

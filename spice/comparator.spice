@@ -4,8 +4,8 @@
 * Clock buffers
 XCLKBN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the tail switches, resets, MA and MB
 XCLKBP clkb CLK VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCLKDN clkd clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCLKDP clkd clkb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLKDN clkd clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edges on the ramp PMOS switches and NMOS dummies
+XCLKDP clkd clkb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XCLKEN clke clkd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns the PMOS dummies on after their switches open
 XCLKEP clke clkd VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,20 +20,20 @@ XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=
 * cancels instead of adding to the offset of one pair only.
 * Near 0.9 V at ss_cold a standard NMOS has little gate drive left after body effect, so the NMOS
 * is lvt and each PMOS sits in its own well on the ramp pin, without body effect.
-XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles 0.6 pF within the 5 ns reset at ss_cold
-XSRPP ramp_p clkd RAMPP RAMPP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the upper ramp levels
-XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the RAMPP switch
-XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ settles 0.6 pF to a few percent of a step within the 5 ns reset at ss_cold
+XSRPP ramp_p clkd RAMPP RAMPP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the upper ramp levels
+XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the RAMPP switch
+XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Take back the switches' channel charge
 * The NMOS channel charge falls as the ramp rises, so what is left on ramp_p moves with the level.
 * Dummies that turn on as the switches open take most of it back. The switch opens fast against
 * the 0.5 pF hold, so most of its charge lands there, and the NMOS dummies are full size rather
 * than half, as whole-column runs at 90 percent of full scale showed.
-XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDRPP ramp_p clke ramp_p RAMPP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDRNP ramp_n clke ramp_n RAMPN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRPP ramp_p clke ramp_p RAMPP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRNP ramp_n clke ramp_n RAMPN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Hold the ramp
 XCRP ramp_p VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ 520 fF, equals the load of a held node so both gates of a pair move alike

@@ -18,8 +18,10 @@ trim bench saw the previous code's level on the first decision of each pair.
 Fix
 ---
 
-* The NMOS is an lvt device of W=4, and the PMOS (W=4) sits in its own well on the ramp pin, so
-  it has no body effect.
+* The NMOS is an lvt device, and the PMOS sits in its own well on the ramp pin, so it has no body
+  effect. Both are W=8. At W=4 the held ramp still kept about 14 % of each step at ss_cold after
+  the 5 ns reset, and the decision bench found trip points 3.3 mV apart after six low and after
+  six high decisions. At W=8 they lie 0.7 mV apart.
 * The ramp steps just after CLK falls, which the row timing allows, so the switch has the whole
   5 ns reset to settle.
 * Dummies take back the channel charge that a wider switch leaves on the held ramp. That charge
@@ -29,7 +31,7 @@ Fix
 
 The table gives the trip error at 90 % of full scale, which is the fine-ramp trip point minus the
 held differential, from whole-column schematic runs at level 0.9 with the ramp replaced by a
-0.1 mV staircase around the held level.
+0.1 mV staircase around the held level (benches/fine_trip.py).
 
 .. list-table::
    :header-rows: 1
@@ -38,21 +40,25 @@ held differential, from whole-column schematic runs at level 0.9 with the ramp r
      - tt (mV)
      - ss_cold (mV)
      - ff_hot (mV)
-   * - W=4 lvt NMOS and own-well PMOS, no dummies
+   * - W=4 switches, no dummies
      - -3.87
      - -5.44
      -
-   * - with W=2 NMOS dummies
+   * - W=4 switches, W=2 NMOS dummies
      - -1.27
      - -3.19
      -
-   * - with W=3 NMOS dummies
+   * - W=4 switches, W=3 NMOS dummies
      - -0.33
      - -2.23
      - -0.73
-   * - with W=4 NMOS dummies (adopted)
+   * - W=4 switches, W=4 NMOS dummies
      - +0.38
      - -1.33
      - -0.43
+   * - W=8 switches, W=8 NMOS dummies (adopted)
+     - +0.27
+     - -0.92
+     -
 
-The figures at 10 % of full scale for the adopted switch are in the datasheet.
+The code errors of the adopted switch at 10, 50 and 90 % of full scale are in the README.
