@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.drift import PROBE_DEVICES, analysis_temperature, device_delvto, drift, make_deck
+from measure.drift import LOCAL_IMAGE, PROBE_DEVICES, analysis_temperature, device_delvto, drift, make_deck
 from measure.offset import sweep_offset, trim_code, NEEDED
 from measure.waves import MeasureError, read_table, report
 
@@ -27,6 +27,9 @@ def environment(name):
 def simulate(folder, deck):
     """Run one deck in its own folder and return its log."""
     os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, os.path.basename(LOCAL_IMAGE))
+    if not os.path.lexists(image):
+        os.symlink(os.path.join(ROOT, "build", "rtl", "trim_search.vvp"), image)
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as handle:
         handle.write(deck)

@@ -169,14 +169,21 @@ let half_step = offset[0] - offset[1]
 let half_step_lsb = half_step / weight[0]
 let lsb = (span_down + span_up) / 63
 
-* Check every carry of the binary weights
+* Check every carry of the weights
+* A bit that exceeds the sum of the bits below it by more than one bit-0 step leaves offsets
+* that no code reaches. Bits at or below that sum only overlap, which the search tolerates.
 let monotonic = 1
+let gap = -1
 let lower = 0
 let bit = 0
 while bit < 6
   let this = weight[bit]
   if this le lower
     let monotonic = 0
+  end
+  let excess = (this - lower - weight[0]) / weight[0]
+  if excess gt gap
+    let gap = excess
   end
   let lower = lower + weight[bit]
   let bit = bit + 1
@@ -206,6 +213,7 @@ else
   echo "half_step_mv = $&half_step"
   echo "half_step_lsb = $&half_step_lsb"
   echo "monotonic = $&monotonic"
+  echo "gap_lsb = $&gap"
 end
 .endc
 

@@ -8,6 +8,8 @@ REFERENCE_TEMP = 27.0
 PROBE_DEVICES = ["m.xdut.xcomp.xinp1.msky130_fd_pr__pfet_01v8_lvt",
                  "m.xdut.xcomp.xinn1.msky130_fd_pr__pfet_01v8_lvt"]
 
+SEARCH_IMAGE = "$ROOT/build/rtl/trim_search.vvp"
+LOCAL_IMAGE = "./trim_search.vvp"
 SEARCH_LOGIC = re.compile(r"^adigital .*?\n\+ .*?trim_logic\n", re.MULTILINE)
 
 
@@ -59,7 +61,14 @@ def make_deck(template, root, header, netlist, temp, code=None):
     Only XSPICE lines differ between the decks, so every device draws the same
     mismatch in each of them.
     """
-    body = template.split("\n", 1)[1].replace("$ROOT", root)
+    # ngspice folds the netlist to lower case, so the search image is linked into the run folder
+    # under a lower-case name rather than named by a path that may hold capitals.
+    body = template.split("\n", 1)[1]
+    if code is None:
+        if body.count(SEARCH_IMAGE) != 1:
+            raise MeasureError(f"the offset deck does not name {SEARCH_IMAGE} once")
+        body = body.replace(SEARCH_IMAGE, LOCAL_IMAGE)
+    body = body.replace("$ROOT", root)
     if code is not None:
         body, count = SEARCH_LOGIC.subn(held_code_lines(code), body)
         if count != 1:

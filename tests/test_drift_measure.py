@@ -55,6 +55,7 @@ TEMPLATE = """Huacol trimmed comparator offset
 xdut a b huacol
 adigital [d_clk d_reset_n d_start d_dout]
 + [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_search d_done] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search.vvp"]
 xbuf5 a_trim5 0 0 vlogic vlogic trim5 sky130_fd_sc_hd__buf_2
 .control
 tran 20p 1520n 0 1n
@@ -77,3 +78,14 @@ def test_decks_differ_only_in_digital_lines():
 def test_deck_without_search_logic_fails():
     with pytest.raises(MeasureError, match="no single trim search"):
         make_deck(TEMPLATE.replace("adigital", "anything"), "/r", "h", "n", 85.0, code=5)
+
+
+def test_search_image_is_named_in_lower_case():
+    search = make_deck(TEMPLATE, "/Root/Upper", "h.spice", "n.spice", 27.0)
+    assert 'sim_args=["./trim_search.vvp"]' in search
+    assert "/Root/Upper/build" not in search
+
+
+def test_template_without_the_search_image_fails():
+    with pytest.raises(MeasureError, match="trim_search.vvp"):
+        make_deck(TEMPLATE.replace("$ROOT/build/rtl/trim_search.vvp", "elsewhere.vvp"), "/r", "h", "n", 27.0)
