@@ -31,15 +31,16 @@ Findings of the first review
      - With switch tails, the source of pair A steps about 0.45 V further at 90 % than in test mode
        and kicks the floating INP by 8 to 15 LSB.
      - high
-     - Current-source tails mirrored from IBIAS and switched by a limited-swing clock, so the
-       source step does not depend on the gate level.
+     - Current-source tails mirrored from IBIAS, with their gates on TBIAS and a clocked switch
+       below each (see R2.3), so the source step does not depend on the gate level.
      - Row codes at level 0.9, every corner (column bench).
    * - DR3
      - With switch tails, pair A carries two to three times the current of pair B at 90 %, so pair
        B's mismatch is reweighted and a trim found at VCM leaves 0.3 to 0.54 LSB rms.
      - high
      - Fixed tail currents. The tails must stay saturated at ss_cold with their gates at 0.9 V.
-     - The decision bench prints each tail's saturation margin. The make target with codes over
+       Their finite output resistance still weights the pairs unequally at 90 % (see R3.7).
+     - The decision bench prints the tails' saturation margin. The make target with codes over
        mismatch seeds is pending.
    * - DR4
      - A 0.9 mV trim step needs a unit near 0.05 fF. MIM or minimum MOS units would put 150 to
@@ -147,7 +148,7 @@ concrete cases, on the schematic. Its findings and their state are listed below.
      - The W=0.84 ramp switch had 208 kohm at 0.9 V at ss_cold, so the held ramp lagged the pin
        by tens of millivolts. The 10 % level read +10.3 LSB at ss_cold.
      - high
-     - An lvt NMOS and an own-well PMOS of W=4, full-size NMOS dummies, and a ramp that steps as
+     - An lvt NMOS and an own-well PMOS of W=8, full-size NMOS dummies, and a ramp that steps as
        CLK falls (see the design note on the ramp switch).
      - Row codes at 10, 50 and 90 %, every corner (column bench).
    * - R3.2
