@@ -27,11 +27,41 @@ decisions so that the search rounds.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with junction areas and
-estimated wire loads, and was printed by the run named in its row. The limits are the
-specification's. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from the schematic (no layout is drawn yet), with junction areas and
+estimated wire loads, and none from the model, which is not built yet. All of them were printed
+by one run, the CI's `signoff run signoff/huacol.toml` at commit de128e7, and each is the worst
+over the corners, levels and mismatch seeds that its row names. The limits are the
+specification's, except the three own rows. Rows that are not met stand in `signoff/pending`
+with their reason, and so do the parts not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| model_agreement | at most 1 codes | none | - | not built yet, pending |
+| codes | at least -1, at most 1 LSB | 0.653 LSB | tt level=0.1 | met on the schematic |
+| conversion | at least -1, at most 1 LSB | 0.492 LSB | ff_hot level=0.5 | met on the schematic |
+| conversion_typical | at least -1, at most 1 LSB | 0.217 LSB | tt level=0.5 | met on the schematic |
+| power | at most 130 uW | 106 uW | tt level=0.5 | met on the schematic |
+| drift | at most 3 mV | 2.06 mV | ss_cold sample 1 | met on the schematic |
+| offset_after_trim | at most 1 mV | 2.15 mV | tt sample 1 | missed on the schematic, pending |
+| pair_sigma | at most 8 mV | 5.89 mV | tt pair=5, sigma of 10 samples | met on the schematic |
+| trim_span_down | at least 24 mV | 26.3 mV | ss_cold | met on the schematic |
+| trim_span_up | at least 24 mV | 25 mV | ss_cold | met on the schematic |
+| decision_time | at most 3.5 ns | 2.41 ns | ss_cold | met on the schematic |
+| read_noise | at most 0.8 mV rms | 0.87 mV rms | ff_hot | missed on the schematic, pending |
+| sar_bench | at most 0 failures | none | - | not built yet, pending |
+| sar_reset | at most 0 outputs | none | - | not built yet, pending |
+| sar_route | at most 0 violations | none | - | not built yet, pending |
+| sar_slack_slow | at least 0 ns | none | - | not built yet, pending |
+| sar_slack_fast | at least 0 ns | none | - | not built yet, pending |
+| comparator_noise | at most 0.45 mV rms | 0.815 mV rms | ff_hot | missed on the schematic (stretch) |
+| offset_after_trim_stretch | at most 0.5 mV | 2.15 mV | tt sample 1 | missed on the schematic (stretch) |
+| tail_change (own row) | at most 1 % | 0.0568 % | ss_cold | met on the schematic |
+| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | 0.425 LSB | ss_cold | met on the schematic |
+| trim_gap (own row) | at most 0.5 LSB | 0 LSB | tt | met on the schematic |
+
+The noise figures are .noise estimates of a clocked circuit, because ngspice has no periodic
+noise analysis. The design notes in `doc/notes/` give the failures met on the way, and
+`doc/design_review.rst` the review findings and the run that covers each.
 
 ## Running it
 
@@ -51,7 +81,8 @@ Run the tests:
     make test
 
 `.ci/run` installs what it uses, builds the trim search, runs the tests, runs `signoff run` on
-each configuration in `signoff/` and prints `signoff/pending`. CI_TIME
+each configuration in `signoff/` and prints `signoff/pending`. A whole run took 17 min 44 s on
+eight cores, as `.ci/run` measured it at commit de128e7, against the 30 minutes allowed.
 
 ## Layout of the repository
 
