@@ -48,3 +48,7 @@ the cancel capacitor were removed.
 
 After the fix the whole-column schematic run at mid-scale kept trim code 31 at every corner, with
 code errors of +0.21 LSB (tt), +0.46 LSB (ss_cold) and +0.48 LSB (ff_hot).
+
+The bias branch was later widened to a W=5 diode at 10 uA for matching (design review, R3.8).
+The tail bench now reads a change of the tail current below 0.06 % from the last search clock to
+the last ramp clock at every corner.

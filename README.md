@@ -10,13 +10,13 @@ and an SR latch holds each decision for the column counter. The pixel, sink and 
 switches are g5v0d10v5 devices on 3.3 V, and the rest runs on 1.8 V, from -20 to 85 C.
 
 ```
- RST_N TX RS (3.3 V)        SHR SHS TM (1.8 V, shifted to 3.3 V)   AZ     CLK          TRIM[5:0] SEARCH
-   |                               |                               |       |                |
- [pixel]--COL--+--[3.3 V TGs]--Cs,Cr--INP,INN--[comparator]--OUTP,OUTN--[SR latch]--DOUT
-   PD model    |          |     Ch to VSS  |    |   |   D1,D2 |                   |
-          [column sink]  VCM (TM)     VCM (AZ)  |   |  [trim]---------------------+
-            IBIAS --- TBIAS ---------------------+   RAMPP,RAMPN (sampled in reset)
-                                                             [trim search, SystemVerilog]
+ RST_N TX RS        SHR SHS TM  AZ                  CLK
+      |                  |       |                    |
+ [pixel]--COL--+------[CDS]----INP,INN----[comparator]----OUTP,OUTN----[SR latch]----DOUT
+               |         |                 |   |    |                                  |
+        [column sink]   VCM      RAMPP,RAMPN   |   D1,D2                               |
+               |                               |    |                                  |
+             IBIAS ----------- TBIAS ----------+  [trim] <-- TRIM[5:0], SEARCH <-- [trim search]
 ```
 
 The comparator samples RAMPP and RAMPN onto 520 fF in each reset, so the ramp-side gates float
@@ -25,11 +25,28 @@ TBIAS, with a clocked switch below it. The trim search updates TRIM on the falli
 while the comparator is in reset, and holds the half-step element on SEARCH during its six
 decisions so that the search rounds.
 
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| COL | in | 3.3 V analog | Column line from the pixel array |
+| IBIAS | in | 1 uA | Reference current for the column sink (5 uA) and the comparator tails (10 uA bias branch) |
+| VCM | in | 0.9 V | Common mode for AZ, TM and RAMPN |
+| RAMPP, RAMPN | in | 0.4 to 0.9 V | Ramp pair, 128 steps of 0.5 V / 128 on RAMPP, RAMPN at VCM, changing while CLK is low |
+| CLK | in | 1.8 V | Comparator clock, 100 MHz, evaluation while high, running only for the search and the ramp |
+| AZ | in | 1.8 V | Resets INP and INN to VCM |
+| SHR, SHS | in | 1.8 V | Sample the reset and signal levels (shifted to 3.3 V inside) |
+| TM | in | 1.8 V | Test mode, ties both column-side plates to VCM |
+| SEARCH | in | 1.8 V | Half-step element, high during the six search decisions |
+| TRIM[5:0] | in | 1.8 V | Trim code from the search or from fuses |
+| DOUT | out | 1.8 V | Latched decision, high once the ramp has passed the held level |
+| VDD33, VDD18, VSS | supply | 3.3 V, 1.8 V | |
+
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), with junction areas and
 estimated wire loads, and none from the model, which is not built yet. All of them were printed
-by one run, the CI's `signoff run signoff/huacol.toml` at commit de128e7, and each is the worst
+by one run, the CI's `signoff run signoff/huacol.toml` at commit 8d132ab, and each is the worst
 over the corners, levels and mismatch seeds that its row names. The limits are the
 specification's, except the three own rows. Rows that are not met stand in `signoff/pending`
 with their reason, and so do the parts not built yet.
@@ -73,16 +90,17 @@ Convert one mid-scale pixel level at typical and print its code:
 
     make column
 
-`LEVEL=0.1 make column` converts another level. The last lines give the code, the held
-differential and the code error.
+It takes about a minute and prints a line with the code, the held differential (held_mv), the
+code error in LSB and the trim code that the search found, then the rows that the run judges.
+`make column LEVEL=0.1` converts another level.
 
 Run the tests:
 
     make test
 
 `.ci/run` installs what it uses, builds the trim search, runs the tests, runs `signoff run` on
-each configuration in `signoff/` and prints `signoff/pending`. A whole run took 17 min 44 s on
-eight cores, as `.ci/run` measured it at commit de128e7, against the 30 minutes allowed.
+each configuration in `signoff/` and prints `signoff/pending`. A whole run took 17 min 39 s on
+eight cores, as `.ci/run` measured it at commit 8d132ab, against the 30 minutes allowed.
 
 ## Layout of the repository
 
