@@ -1,12 +1,13 @@
 """Read noise from .noise spectra and sampled capacitances."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from measure.waves import MeasureError, report, run_folder
 
 BOLTZMANN = 1.380649e-23
 POINTS_PER_PERIOD = 20
@@ -18,10 +19,6 @@ SCALARS = ["kelvin", "sample_interval_ns", "cds_gain", "az_capacitance_ff", "hol
 FOLLOWER_SPECTRUM = "follower_spectrum.txt"
 COMPARATOR_SPECTRUM = "comparator_spectrum.txt"
 LATCH_SPECTRUM = "latch_spectrum.txt"
-
-
-class MeasureError(ValueError):
-    pass
 
 
 def read_spectrum(path, columns=1):
@@ -185,9 +182,7 @@ def read_noise(values, follower, comparator, latch):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(run_folder())
 
     # read the deck's figures and spectra
     print(f"reading the noise run in {folder}", flush=True)
@@ -202,9 +197,9 @@ def main():
 
     # refer every term to the held differential
     terms, integration_time = read_noise(values, follower, comparator, latch)
-    print(f"integration_ns = {integration_time * 1e9:.6g}", flush=True)
+    report("integration_ns", integration_time * 1e9)
     for name, value in terms.items():
-        print(f"{name} = {value * 1e3:.6g}", flush=True)
+        report(name, value * 1e3)
     print("note: every figure is a .noise estimate of a sampled circuit, in mV rms at the held differential",
           flush=True)
 
