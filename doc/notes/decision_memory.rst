@@ -9,7 +9,7 @@ for conversion.
 Failure
 -------
 
-The decision bench bisects the trip point once after six low decisions and once after six high
+The decision bench, run on the schematic, bisects the trip point once after six low decisions and once after six high
 ones. With the first ramp switch of W=4 the two lay 3.3 mV apart at ss_cold, mostly because the
 held ramp kept part of each earlier level (see the note on the ramp switch). With W=8 switches
 they still lay 0.6 mV apart at tt, and the offset bench at tt gave -2.15 mV for seed 1, whose

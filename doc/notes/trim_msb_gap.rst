@@ -7,11 +7,11 @@ with the width difference.
 Failure
 -------
 
-The trim bench measured the upper bits too large against the bits below them. At typical, bit 5
+The trim bench on the schematic measured the upper bits too large against the bits below them. At typical, bit 5
 moved the trip by 35.2 mV against 32.1 mV for bits 0 to 4 together, and bit 4 by 16.9 mV against
 15.2 mV, with a bit-0 step of 1.07 mV. No code reaches the offsets that fall in such a gap. The
 sign-only search then ends on the nearest code on the side of its first decision, which can be
-several steps away. In the offset bench at ss_cold, seed 2 ended on code 31 with -4.5 mV, and runs with
+several steps away. In the schematic offset bench at ss_cold, seed 2 ended on code 31 with -4.5 mV, and runs with
 the code held showed the comparator deciding one way at code 31 and the other way at code 32, so
 the offsets between those two codes, at least 4.5 mV wide, were out of reach. The same trim bench at ss_cold gave bits 0 to 4 a sum of only
 22.7 mV, below the specification's 24 mV span.
