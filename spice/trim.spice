@@ -7,8 +7,9 @@
 * inversion by D1 or D2, below about 1 V, which covers the whole decision window.
 * Bits 0 to 3 take 1, 2, 4 and 8 deltas. At 16 and 32 deltas the trim bench measured bits 4 and
 * 5 at 1.6 and 2.9 bit-0 steps above the sum of the bits below them, which leaves a gap that no
-* code reaches, so they take 15 and 27 deltas. Bit 5 then lies at or below the sum of bits 0 to
-* 4 at every corner, and threshold mismatch of the pairs leaves no gap for the search to fall in.
+* code reaches, so they take 15 and 27 deltas. Bit 5 then lies 1.2 and 1.5 bit-0 steps below the
+* sum of bits 0 to 4 at tt and ff_hot, and 0.6 of a step above it at ss_cold, which still leaves
+* no gap. Mismatch of the pairs moves these margins, which only the offset bench's seeds sample.
 
 * Bit 0
 XINV0N bit_n0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local control

@@ -20,6 +20,9 @@ Fix
 ---
 
 The delta grows from 0.035 to 0.04 um, which restores the span at ss_cold, and bits 4 and 5 take
-15 and 27 deltas in place of 16 and 32. Bit 5 then lies at or below the sum of the lower bits at
-every corner, so mismatch moves codes over each other but leaves no offset unreachable. The
+15 and 27 deltas in place of 16 and 32. In the schematic trim bench bit 5 then lies 1.2 and 1.5
+bit-0 steps below the sum of the lower bits at tt and ff_hot, where codes overlap and the search
+tolerates a mismatch of that size, and 0.6 of a step above it at ss_cold, which leaves no gap at
+the nominal point but no margin either. The own row trim_gap reads 0 at every corner. Seed 2 of
+the offset bench at ss_cold now ends at -0.93 mV. The
 half-step elements take half a delta (0.02 um), which also puts every width on the 5 nm grid.
