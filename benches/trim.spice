@@ -150,6 +150,17 @@ while step < 14
   echo "trim: step $&step of 14"
 end
 
+* Reject a trip point pinned to the window's edge
+* Such a bisection never saw both decisions, so its level is the window's, not the trip's.
+let pair = 0
+while pair < 9
+  if low[pair] le 0.84 + 1e-4 or high[pair] ge 0.96 - 1e-4
+    let valid = 0
+    echo "trim: error, pair $&pair never changed its decision inside the window"
+  end
+  let pair = pair + 1
+end
+
 * Offsets referred to INP minus RAMPP
 let offset = (0.9 - (low + high) / 2) * 1e3
 let span_down = offset[0] - offset[8]
