@@ -8,6 +8,7 @@ Huacol whole-column conversion
 .param t_ramp={500n + 128*tclk - 4.9n}
 .param c_pd=5f
 .param iph_full=1.65n
+.param zero_input=0
 
 * supplies and bias
 vvdd33 vdd33 0 {vdd33}
@@ -38,18 +39,23 @@ rtx tx_source tx 1k
 rrs rs_source rs 1k
 
 * macro control pins
+* With zero_input=1 the row is converted in test mode. SHR and SHS stay open and TM closes
+* with AZ, then opens when SHR would, so both column-side plates hold VCM and the held input
+* is zero.
 vaz az_source 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0 499.95n 0 500.05n {vdd} 1299.95n {vdd} 1300.05n 0)
-vtm tm_source 0 pwl(0 {vdd} 339.95n {vdd} 340.05n 0)
-vshr shr_source 0 pwl(0 0 499.95n 0 500.05n {vdd} 1339.95n {vdd} 1340.05n 0)
-vshs shs_source 0 pwl(0 0 499.95n 0 500.05n {vdd} 1739.95n {vdd} 1740.05n 0)
+vtm tm_source 0 pwl(0 {vdd} 339.95n {vdd} 340.05n 0 499.95n 0 500.05n {vdd*zero_input}
++ 1339.95n {vdd*zero_input} 1340.05n 0)
+vshr shr_source 0 pwl(0 0 499.95n 0 500.05n {vdd*(1 - zero_input)} 1339.95n {vdd*(1 - zero_input)} 1340.05n 0)
+vshs shs_source 0 pwl(0 0 499.95n 0 500.05n {vdd*(1 - zero_input)} 1739.95n {vdd*(1 - zero_input)} 1740.05n 0)
 raz az_source az 200
 rtm tm_source tm 200
 rshr shr_source shr 200
 rshs shs_source shs 200
 
-* clock, seven search cycles then 128 ramp cycles
-vclk_search clk_search 0 pulse(0 {vdd} 399.95n 100p 100p 4.9n {tclk} 7)
-vclk_ramp clk_source clk_search pulse(0 {vdd} 1779.95n 100p 100p 4.9n {tclk} 128)
+* clock, three dummy and seven search cycles, then three dummy and 128 ramp cycles
+* The dummy cycles settle the held common mode before the search and before step 0.
+vclk_search clk_search 0 pulse(0 {vdd} 369.95n 100p 100p 4.9n {tclk} 10)
+vclk_ramp clk_source clk_search pulse(0 {vdd} 1749.95n 100p 100p 4.9n {tclk} 131)
 rclk clk_source clk 100
 
 * ramp pair
@@ -72,7 +78,8 @@ xdout_load dout 0 0 vlogic vlogic dout_b sky130_fd_sc_hd__inv_1
 
 * trim search logic
 vreset_n reset_n_source 0 pwl(0 {vdd} 9.95n {vdd} 10.05n 0 49.95n 0 50.05n {vdd})
-vstart start_source 0 pwl(0 0 359.95n 0 360.05n {vdd} 409.95n {vdd} 410.05n 0)
+* START rises after the dummy cycles' last falling edge, so the search begins on the next one.
+vstart start_source 0 pwl(0 0 396.95n 0 397.05n {vdd} 409.95n {vdd} 410.05n 0)
 aread [clk reset_n_source start_source dout] [d_clk d_reset_n d_start d_dout] bridge_in
 adigital [d_clk d_reset_n d_start d_dout]
 + [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_search d_done] trim_logic

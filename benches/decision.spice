@@ -35,9 +35,11 @@ vclk clk_source 0 pulse(0 {vdd} 99.95n 100p 100p 4.9n 10n 7)
 rclk clk_source clk 100
 
 * ramp pair
-* RAMPP stays at the prior level for six decisions, which all go one way, then steps to the
-* level under test as the clock falls before the timed edge.
-vrampp rampp_source 0 pwl(0 {prior} 155.15n {prior} 155.25n {level})
+* RAMPP holds VCM while AZ and TM sample the held nodes, as in a row, so the pair sources rest
+* at the same level in both histories when the held nodes start to float. It then takes the
+* prior level for six decisions, which all go one way, and steps to the level under test as
+* the clock falls before the timed edge.
+vrampp rampp_source 0 pwl(0 {vcm} 95n {vcm} 95.1n {prior} 155.15n {prior} 155.25n {level})
 vrampn rampn_source 0 {vcm}
 rrampp rampp_source rampp 300
 rrampn rampn_source rampn 300
@@ -49,6 +51,15 @@ xdut col ibias vcm rampp rampn clk az shr shs tm search trim0 trim1 trim2 trim3 
 * output load
 cdout dout 0 5f
 xdout_load dout 0 0 vlogic vlogic dout_b sky130_fd_sc_hd__inv_1
+
+* replica tails
+* A copy of each tail device sits outside the macro with its gate on TBIAS and its drain held
+* at the tail node through a unity buffer, so its saturation voltage can be read from the
+* same instance name in the schematic and the extracted netlist.
+xreplica_a replica_a xdut.tbias vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xreplica_b replica_b xdut.tbias vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
+ereplica_a replica_a 0 xdut.xcomp.tail_a 0 1
+ereplica_b replica_b 0 xdut.xcomp.tail_b 0 1
 
 * trim drivers and their wires
 xbuf5 vlogic 0 0 vlogic vlogic trim5 sky130_fd_sc_hd__buf_2
@@ -70,7 +81,7 @@ csearch search 0 5f
 set num_threads=1
 option noinit
 save clk dout vdd18 xdut.xcomp.tail_a xdut.xcomp.tail_b
-+ @m.xdut.xcomp.xtaila.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcomp.xtailb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xreplica_a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * Time both polarities
 * Each polarity has its own history: six low decisions before a rising DOUT, six high ones
@@ -107,6 +118,10 @@ while polarity < 2
     end
     let step = step + 1
   end
+  if low le 0.87 + 1e-4 or high ge 0.93 - 1e-4
+    echo "decision: error, the trip lies outside the bisection window"
+    quit 1
+  end
   let trip = (low + high) / 2
   let trip_mv = (trip - 0.9) * 1e3
   echo "decision: trip $&trip_mv mV from VCM"
@@ -126,6 +141,7 @@ while polarity < 2
   reset
   tran 10p 166n 0 0.2n
   let half = v(vdd18)[0] / 2
+  let delay = -1
   if polarity eq 0
     meas tran delay trig v(clk) val=$&half td=159n rise=1 targ v(dout) val=$&half td=159n rise=1
   else
@@ -133,10 +149,23 @@ while polarity < 2
   end
 
   * Read the tails' saturation margin 1 ns into the timed evaluation
-  let margin_a = v(vdd18) - v(xdut.xcomp.tail_a) - @m.xdut.xcomp.xtaila.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let margin_b = v(vdd18) - v(xdut.xcomp.tail_b) - @m.xdut.xcomp.xtailb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let margin_a = v(vdd18) - v(xdut.xcomp.tail_a) - @m.xreplica_a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let margin_b = v(vdd18) - v(xdut.xcomp.tail_b) - @m.xreplica_b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let tail_a_margin = -1
+  let tail_b_margin = -1
   meas tran tail_a_margin find margin_a at=161n
   meas tran tail_b_margin find margin_b at=161n
+
+  * Stop on a failed measure
+  * A failed measure keeps the value set above, so a delay or margin left there fails the row.
+  if delay le 0
+    echo "decision: error, DOUT did not switch after the timed edge"
+    quit 1
+  end
+  if tail_a_margin eq -1 or tail_b_margin eq -1
+    echo "decision: error, the tail margin was not read"
+    quit 1
+  end
   let margin = (tail_a_margin + tail_b_margin - abs(tail_a_margin - tail_b_margin)) / 2
   if polarity eq 0
     set rise_delay = "$&delay"
@@ -156,8 +185,10 @@ let worst = (rise + fall + abs(rise - fall)) / 2
 let margin = ($rise_margin + $fall_margin - abs($rise_margin - $fall_margin)) / 2 * 1e3
 let trip_after_low = $rise_trip
 let trip_after_high = $fall_trip
+let trip_memory = abs(trip_after_high - trip_after_low)
 echo "trip_after_low_mv = $&trip_after_low"
 echo "trip_after_high_mv = $&trip_after_high"
+echo "trip_memory_mv = $&trip_memory"
 echo "decision_rise_ns = $&rise"
 echo "decision_fall_ns = $&fall"
 echo "decision_ns = $&worst"

@@ -7,12 +7,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.drift import LOCAL_IMAGE, PROBE_DEVICES, analysis_temperature, device_delvto, drift, make_deck
+from measure.drift import LOCAL_IMAGE, analysis_temperature, device_delvto, drift, make_deck, probe_devices
 from measure.offset import sweep_offset, trim_code, NEEDED
 from measure.waves import MeasureError, read_table, report
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "offset.spice")
+HIERARCHY = os.path.join(ROOT, "spice", "huacol.spice")
 TEMPERATURES = [27.0, -20.0, 85.0]
 NAMES = {27.0: "offset_27_mv", -20.0: "offset_m20_mv", 85.0: "offset_85_mv"}
 
@@ -52,6 +53,11 @@ def main():
     with open(TEMPLATE) as handle:
         template = handle.read()
 
+    # Find the input devices by their connections, since extraction renumbers them
+    with open(netlist) as handle, open(HIERARCHY) as hierarchy:
+        probes = probe_devices(handle.read() + "\n" + hierarchy.read())
+    print(f"probing the mismatch draw of {len(probes)} input devices", flush=True)
+
     offsets = {}
     delvto = {}
     code = None
@@ -59,12 +65,12 @@ def main():
         # search at 27 C, then hold its code
         folder = os.path.join(work, f"temp_{temp:g}")
         print(f"simulating at {temp:g} C" + ("" if code is None else f" with code {code} held"), flush=True)
-        log = simulate(folder, make_deck(template, ROOT, header, netlist, temp, code))
+        log = simulate(folder, make_deck(template, ROOT, header, netlist, temp, probes, code))
 
         seen = analysis_temperature(log)
         if abs(seen - temp) > 1e-6:
             raise MeasureError(f"deck for {temp:g} C ran at {seen:g} C")
-        delvto[temp] = [device_delvto(log, device) for device in PROBE_DEVICES]
+        delvto[temp] = [device_delvto(log, probe) for probe in probes]
 
         table = read_table(os.path.join(folder, "offset.txt"), NEEDED)
         if code is None:

@@ -10,6 +10,7 @@ Huacol read noise estimate
 .param second_charge=0.03f
 .param edge=0.5n
 .param kick_delay=0.3n
+.param latch_kick1=0.6n latch_kick2=0.8n latch_kick3=1n latch_kick4=1.2n latch_kick5=1.4n
 
 * feed the supplies and references
 vvdd33 vdd33 0 {vdd33}
@@ -21,6 +22,7 @@ bkelvin kelvin 0 v=temper+273.15
 
 * pass the parameters to the control block
 vsample_interval sample_interval_value 0 {sample_interval}
+vedge edge_value 0 {edge}
 vstep step_value 0 {step}
 vfirst_charge first_charge_value 0 {first_charge}
 vsecond_charge second_charge_value 0 {second_charge}
@@ -178,15 +180,37 @@ ifirst 0 xfirst.xdut.d1 pwl(0 0 {edge+kick_delay} 0 {edge+kick_delay+5p} {first_
 isecond 0 xsecond.xdut.outp pwl(0 0 {edge+kick_delay} 0 {edge+kick_delay+5p} {second_charge/15p}
 + {edge+kick_delay+15p} {second_charge/15p} {edge+kick_delay+20p} 0)
 
+* put test charges on OUTP along the decision
+* Five more copies take the same charge as xsecond at five times spread over the decision, so
+* each time has its own weight. The times are set once the first transient has timed the read.
+.subckt latch_kick col ibias vcm_source clk vdd33 vdd18 vss kick_time=1n kick_charge=0.03f
+xcopy col ibias vcm_source clk vcm_source vdd33 vdd18 vss noise_clocked
+ikick vss xcopy.xdut.outp pwl(0 0 {kick_time} 0 {kick_time+5p} {kick_charge/15p} {kick_time+15p} {kick_charge/15p} {kick_time+20p} 0)
+.ends latch_kick
+ibias_kick1 vdd33 ibias_kick1 1u
+ibias_kick2 vdd33 ibias_kick2 1u
+ibias_kick3 vdd33 ibias_kick3 1u
+ibias_kick4 vdd33 ibias_kick4 1u
+ibias_kick5 vdd33 ibias_kick5 1u
+xkick1 col_t ibias_kick1 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={latch_kick1} kick_charge={second_charge}
+xkick2 col_t ibias_kick2 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={latch_kick2} kick_charge={second_charge}
+xkick3 col_t ibias_kick3 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={latch_kick3} kick_charge={second_charge}
+xkick4 col_t ibias_kick4 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={latch_kick4} kick_charge={second_charge}
+xkick5 col_t ibias_kick5 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={latch_kick5} kick_charge={second_charge}
+
 * start every output latch with DOUT low
-* Its state sets the load on OUTP and OUTN, so it must be the same in every copy, and it is
-* low before the ramp crosses the held level.
-.nodeset v(xf.xlatch.q_n)={vdd} v(xf.xlatch.q)=0 v(xa.xlatch.q_n)={vdd} v(xa.xlatch.q)=0
-.nodeset v(xs.xlatch.q_n)={vdd} v(xs.xlatch.q)=0 v(xl.xlatch.q_n)={vdd} v(xl.xlatch.q)=0
-.nodeset v(xhigh.xdut.xlatch.q_n)={vdd} v(xhigh.xdut.xlatch.q)=0
-.nodeset v(xlow.xdut.xlatch.q_n)={vdd} v(xlow.xdut.xlatch.q)=0
-.nodeset v(xfirst.xdut.xlatch.q_n)={vdd} v(xfirst.xdut.xlatch.q)=0
-.nodeset v(xsecond.xdut.xlatch.q_n)={vdd} v(xsecond.xdut.xlatch.q)=0
+* It is low before the ramp crosses the held level.
+.nodeset v(xf.xlatch.q_n)={vdd} v(dout_f)=0 v(xa.xlatch.q_n)={vdd} v(dout_a)=0
+.nodeset v(xs.xlatch.q_n)={vdd} v(dout_s)=0 v(xl.xlatch.q_n)={vdd} v(dout_l)=0
+.nodeset v(xhigh.xdut.xlatch.q_n)={vdd} v(xhigh.dout)=0
+.nodeset v(xlow.xdut.xlatch.q_n)={vdd} v(xlow.dout)=0
+.nodeset v(xfirst.xdut.xlatch.q_n)={vdd} v(xfirst.dout)=0
+.nodeset v(xsecond.xdut.xlatch.q_n)={vdd} v(xsecond.dout)=0
+.nodeset v(xkick1.xcopy.xdut.xlatch.q_n)={vdd} v(xkick1.xcopy.dout)=0
+.nodeset v(xkick2.xcopy.xdut.xlatch.q_n)={vdd} v(xkick2.xcopy.dout)=0
+.nodeset v(xkick3.xcopy.xdut.xlatch.q_n)={vdd} v(xkick3.xcopy.dout)=0
+.nodeset v(xkick4.xcopy.xdut.xlatch.q_n)={vdd} v(xkick4.xcopy.dout)=0
+.nodeset v(xkick5.xcopy.xdut.xlatch.q_n)={vdd} v(xkick5.xcopy.dout)=0
 
 .control
 set num_threads=1
@@ -204,9 +228,11 @@ set kelvin = "$&kelvin"
 let step = v(step_value)
 let first_charge = v(first_charge_value)
 let second_charge = v(second_charge_value)
+let edge = v(edge_value)
 set step = "$&step"
 set first_charge = "$&first_charge"
 set second_charge = "$&second_charge"
+set edge = "$&edge"
 
 * read the CDS gain, the comparator gm and the AZ capacitance
 ac lin 1 1meg 1meg
@@ -248,13 +274,39 @@ ac lin 1 1meg 1meg
 let ramp_capacitance_ff = 1e15/(2*pi*1e6*mag(v(xs.xcomp.ramp_p)))
 print ramp_capacitance_ff
 
+* time the decision
+* A first transient finds the read time, and the five latch charges are then placed at the
+* middles of five equal spans from the clock edge to the read.
+tran 5p 4n 0 10p
+let high_split = v(xhigh.xdut.outp) - v(xhigh.xdut.outn)
+let low_split = v(xlow.xdut.outp) - v(xlow.xdut.outn)
+let larger_step = (abs(high_split) + abs(low_split) + abs(abs(high_split) - abs(low_split)))/2
+let timing_read = -1
+meas tran timing_read when larger_step=0.1 rise=1
+if timing_read le $edge
+  echo "noise: error, the outputs never split by 100 mV"
+  quit 1
+end
+let latch_span = (timing_read - $edge)/5
+let latch_span_ps = 1e12*latch_span
+let index = 1
+while index le 5
+  let kick = $edge + (index - 0.5)*latch_span
+  alterparam latch_kick$&index = $&kick
+  let index = index + 1
+end
+print latch_span_ps
+set latch_span = "$&latch_span"
+destroy all
+reset
+
 * compare the input step with the test charges
 * Every copy is read once the largest output split reaches 100 mV. Regeneration then carries
 * all of them alike, and none has left its linear range. The gain per volt over the gain per
 * coulomb on D1 is the integral of gm over the decision, and a charge on OUTP is weighed
-* against one on D1. This treats the comparator as linear about its decision and weighs every
-* charge as if it came at the start of evaluation, which is the approximation of the
-* comparator terms.
+* against one on D1. This treats the comparator as linear about its decision. The reset
+* charges are weighed as if they came at the start of evaluation, and each latch charge at
+* its own time.
 tran 5p 4n 0 10p
 let high_split = v(xhigh.xdut.outp) - v(xhigh.xdut.outn)
 let low_split = v(xlow.xdut.outp) - v(xlow.xdut.outn)
@@ -265,8 +317,12 @@ let larger_kick = (abs(first_split) + abs(second_split) + abs(abs(first_split) -
 let largest_split = (larger_step + larger_kick + abs(larger_step - larger_kick))/2
 let output_mean = (v(xhigh.xdut.outp) + v(xhigh.xdut.outn))/2
 let first_stage_mean = (v(xhigh.xdut.d1) + v(xhigh.xdut.d2))/2
-meas tran half_time when largest_split=0.05 rise=1
+let read_time = -1
 meas tran read_time when largest_split=0.1 rise=1
+if read_time le $edge
+  echo "noise: error, the outputs never split by 100 mV"
+  quit 1
+end
 meas tran high_read find high_split at=read_time
 meas tran low_read find low_split at=read_time
 meas tran first_read find first_split at=read_time
@@ -278,21 +334,48 @@ let first_gain = (first_read - (high_read + low_read)/2)/$first_charge
 let second_gain = (second_read - (high_read + low_read)/2)/$second_charge
 let gm_integral_fc_per_v = 1e15*step_gain/first_gain
 let output_weight = second_gain/first_gain
-let regeneration_ps = 1e12*(read_time - half_time)/log(2)
 print gm_integral_fc_per_v
 print output_weight
-print regeneration_ps
+print first_stage_level
+set tran_plot = "$curplot"
 
-* read the latch at the levels of regeneration
-* The latch term takes its noise current over the time constant measured here, so it is a
-* one-pole estimate of a gm that grows through regeneration.
-alter vd_l dc = $&first_stage_level
-alter voutp_l dc = $&output_level
-alter voutn_l dc = $&output_level
-alter voutn_l ac = 1
-ac lin 1 1meg 1meg
-let latch_gm_us = 1e6*mag(v(xl.outp) - v(outp_level))/10/mag(v(xl.outn))
-print latch_gm_us
+* weigh each latch charge and read the levels at its time
+* The weight is the input step, in mV, that moves the split as much as 1 fC on OUTP at that
+* time does. The levels are kept in the constant plot, which every later analysis can see.
+setplot const
+let first_stage_levels = vector(5)
+let output_levels = vector(5)
+setplot $tran_plot
+let index = 1
+while index le 5
+  let kick_split = v(xkick{$&index}.xcopy.xdut.outp) - v(xkick{$&index}.xcopy.xdut.outn)
+  let kick_time = $edge + (index - 0.5)*$latch_span
+  let kick_read = -10
+  let kick_first_stage = -10
+  let kick_output = -10
+  meas tran kick_read find kick_split at=read_time
+  meas tran kick_first_stage find first_stage_mean at=kick_time
+  meas tran kick_output find output_mean at=kick_time
+  if kick_read eq -10 or kick_first_stage eq -10 or kick_output eq -10
+    echo "noise: error, latch charge $&index was not read"
+    quit 1
+  end
+  let latch_weight = 1e-12*abs((kick_read - (high_read + low_read)/2)/$second_charge/step_gain)
+  let kick_first_stage_mv = 1e3*kick_first_stage
+  let kick_output_mv = 1e3*kick_output
+  echo "latch_weight_mv_per_fc_$&index = $&latch_weight"
+  echo "latch_first_stage_mv_$&index = $&kick_first_stage_mv"
+  echo "latch_output_mv_$&index = $&kick_output_mv"
+  let slot = index - 1
+  set slot = "$&slot"
+  set first_stage = "$&kick_first_stage"
+  set output = "$&kick_output"
+  setplot const
+  let first_stage_levels[$slot] = $first_stage
+  let output_levels[$slot] = $output
+  setplot $tran_plot
+  let index = index + 1
+end
 
 * take the spectra
 alter vfd ac = 1
@@ -304,9 +387,26 @@ wrdata follower_spectrum.txt onoise_spectrum onoise.m.xpixel.xmrs.msky130_fd_pr_
 noise v(xs.d1, xs.d2) vinp_s dec 100 1 100g
 setplot previous
 wrdata comparator_spectrum.txt inoise_spectrum
-noise v(xl.outp, outp_level) voutn_l dec 100 1 100g
-setplot previous
-let latch_current = onoise_spectrum/10
-wrdata latch_spectrum.txt latch_current
+
+* take the latch's noise current at each charge time
+* D1, D2, OUTP and OUTN are held at the levels of the clocked copy at that time.
+alter voutn_l ac = 1
+setplot const
+let latch_index = 1
+while latch_index le 5
+  let slot = latch_index - 1
+  let level = first_stage_levels[slot]
+  alter vd_l dc = $&level
+  let level = output_levels[slot]
+  alter voutp_l dc = $&level
+  alter voutn_l dc = $&level
+  set spectrum_index = "$&latch_index"
+  noise v(xl.outp, outp_level) voutn_l dec 20 1meg 100g
+  setplot previous
+  let latch_current = onoise_spectrum/10
+  wrdata latch_spectrum_{$spectrum_index}.txt latch_current
+  setplot const
+  let latch_index = latch_index + 1
+end
 .endc
 .end

@@ -6,83 +6,34 @@ Huacol trimmed comparator offset
 .param tclk=10n
 .param sweep_start=500n
 .param sweep_top=5m
-.param sweep_step=0.1m
+.param sweep_step=0.2m
+.param ramp_step={0.5/128}
+.param az_open=300n tm_open=340n search_start=397n
 
-* supplies and bias
-vvdd33 vdd33 0 {vdd33}
-vvdd18 vdd18 0 {vdd}
-vvlogic vlogic 0 {vdd}
-ibias vdd33 ibias 1u
-vvcm vcm_source 0 {vcm}
-rvcm vcm_source vcm 50
-
-* held column
-vcol col_source 0 1.6
-rcol col_source col 1k
-ccol col 0 1p
-
-* test mode, then the search
-vaz az_source 0 pwl(0 {vdd} 299.95n {vdd} 300.05n 0)
-vtm tm_source 0 pwl(0 {vdd} 339.95n {vdd} 340.05n 0)
-vshr shr_source 0 0
-vshs shs_source 0 0
-raz az_source az 200
-rtm tm_source tm 200
-rshr shr_source shr 200
-rshs shs_source shs 200
-
-* clock, seven search cycles then 101 sweep cycles
-vclk_search clk_search 0 pulse(0 {vdd} 399.95n 100p 100p 4.9n {tclk} 7)
-vclk_sweep clk_source clk_search pulse(0 {vdd} {sweep_start - 50p} 100p 100p 4.9n {tclk} 101)
+* clock, three dummy and seven search cycles, then three dummy and 102 sweep cycles
+vclk_search clk_search 0 pulse(0 {vdd} 369.95n 100p 100p 4.9n {tclk} 10)
+vclk_sweep clk_source clk_search pulse(0 {vdd} {sweep_start - 30n - 50p} 100p 100p 4.9n {tclk} 105)
 rclk clk_source clk 100
 
 * ramp pair
-* RAMPP moves to VCM + sweep_top after the search, then steps down by sweep_step
-* each cycle, just after the clock falls. The edges take 2% of a cycle.
+* Each level under test follows a prior one ramp step (0.5 V / 128) above it, which decides low
+* as the step before a trip does in a conversion. The tested levels fall from VCM + sweep_top
+* by sweep_step, and only their decisions are read. RAMPP takes the first prior's level after
+* the search, so the dummy cycles decide as a conversion's first steps do.
+* The edges take 2% of a cycle, just after the clock falls.
 .param edge=0.02
-.func sweep_entry(t) {min(1, max(0, (t - sweep_start + 10n)/1n))}
-.func sweep_phase(t) {min(max((t - sweep_start + 4.9n)/tclk, -1), 100.5)}
-.func sweep_steps(u) {max(0, floor(u) + min(1, (u - floor(u))/edge) - 1)}
-brampp rampp_source 0 v = {vcm} + sweep_entry(time)*({sweep_top} - {sweep_step}*sweep_steps(sweep_phase(time)))
+.func sweep_entry(t) {min(1, max(0, (t - 466n)/1n))}
+.func sweep_phase(t) {min(max((t - sweep_start + 4.9n)/tclk, -1), 101.5)}
+.func sweep_level(c) {sweep_top - sweep_step*floor(max(c, 0)/2) +
++ ramp_step*(1 - max(c, 0) + 2*floor(max(c, 0)/2))}
+.func sweep_smooth(u) {sweep_level(floor(u) - 1) +
++ (sweep_level(floor(u)) - sweep_level(floor(u) - 1))*min(1, (u - floor(u))/edge)}
+brampp rampp_source 0 v = {vcm} + sweep_entry(time)*sweep_smooth(sweep_phase(time))
 vrampn rampn_source 0 {vcm}
 rrampp rampp_source rampp 300
 rrampn rampn_source rampn 300
 
-* macro
-xdut col ibias vcm rampp rampn clk az shr shs tm search trim0 trim1 trim2 trim3 trim4 trim5
-+ dout vdd33 vdd18 0 huacol
-
-* output load
-cdout dout 0 5f
-xdout_load dout 0 0 vlogic vlogic dout_b sky130_fd_sc_hd__inv_1
-
-* trim search logic
-vreset_n reset_n_source 0 pwl(0 {vdd} 9.95n {vdd} 10.05n 0 49.95n 0 50.05n {vdd})
-vstart start_source 0 pwl(0 0 359.95n 0 360.05n {vdd} 409.95n {vdd} 410.05n 0)
-aread [clk reset_n_source start_source dout] [d_clk d_reset_n d_start d_dout] bridge_in
-adigital [d_clk d_reset_n d_start d_dout]
-+ [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_search d_done] trim_logic
-adrive [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_search]
-+ [a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_search] bridge_out
-.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_search.vvp"]
-.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-
-* trim drivers and their wires
-xbuf5 a_trim5 0 0 vlogic vlogic trim5 sky130_fd_sc_hd__buf_2
-xbuf4 a_trim4 0 0 vlogic vlogic trim4 sky130_fd_sc_hd__buf_2
-xbuf3 a_trim3 0 0 vlogic vlogic trim3 sky130_fd_sc_hd__buf_2
-xbuf2 a_trim2 0 0 vlogic vlogic trim2 sky130_fd_sc_hd__buf_2
-xbuf1 a_trim1 0 0 vlogic vlogic trim1 sky130_fd_sc_hd__buf_2
-xbuf0 a_trim0 0 0 vlogic vlogic trim0 sky130_fd_sc_hd__buf_2
-xbufs a_search 0 0 vlogic vlogic search sky130_fd_sc_hd__buf_2
-ctrim5 trim5 0 5f
-ctrim4 trim4 0 5f
-ctrim3 trim3 0 5f
-ctrim2 trim2 0 5f
-ctrim1 trim1 0 5f
-ctrim0 trim0 0 5f
-csearch search 0 5f
+.include $ROOT/benches/test_mode.spice
 
 .control
 set num_threads=1
@@ -90,7 +41,7 @@ save vdd18 dout rampp rampn trim0 trim1 trim2 trim3 trim4 trim5 search xdut.inp 
 
 * Give the maximum step. By default it equals the 20 ps print step, and the run
 * then stops on a collapsed timestep at the first row-line breakpoint.
-tran 20p 1520n 0 1n
+tran 20p 1525n 0 1n
 
 * write waveforms for the measurements
 set wr_singlescale

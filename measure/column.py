@@ -14,6 +14,9 @@ TRIM_READ = 490e-9
 RESET_READ = ROW_START + 84 * CLOCK - 1e-9
 SIGNAL_READ = ROW_START + 124 * CLOCK - 1e-9
 HELD_READ = ROW_START + RAMP_CYCLE * CLOCK - 3e-9
+LAST_SEARCH_EDGE = 460e-9
+FIRST_STEP_EDGE = ROW_START + RAMP_CYCLE * CLOCK
+SETTLED_READ = -0.2e-9
 DECISION_READ = 9e-9
 POWER_WINDOW = (ROW_START, ROW_START + 256 * CLOCK)
 
@@ -45,6 +48,13 @@ def cds_gain(held, column_reset, column_signal):
     return held / swing
 
 
+def held_common_mode(table, edge):
+    """(INP + INN) / 2 in volts, read just before a clock edge."""
+    time = table["time"]
+    return (sample(time, table["v(xdut.inp)"], edge + SETTLED_READ)
+            + sample(time, table["v(xdut.inn)"], edge + SETTLED_READ)) / 2
+
+
 def binary_code(levels, threshold):
     """Unsigned code from bit levels, least significant first."""
     return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)
@@ -61,9 +71,9 @@ def measure(table):
 
     held = (sample(time, table["v(xdut.inn)"], HELD_READ)
             - sample(time, table["v(xdut.inp)"], HELD_READ))
-    gain = cds_gain(held,
-                    sample(time, table["v(col)"], RESET_READ),
-                    sample(time, table["v(col)"], SIGNAL_READ))
+    column_reset = sample(time, table["v(col)"], RESET_READ)
+    column_signal = sample(time, table["v(col)"], SIGNAL_READ)
+    gain = cds_gain(held, column_reset, column_signal)
 
     power = [-(v33 * i33 + v18 * i18) for v33, i33, v18, i18 in
              zip(table["v(vdd33)"], table["vvdd33#branch"], table["v(vdd18)"], table["vvdd18#branch"])]
@@ -75,8 +85,11 @@ def measure(table):
         "held_mv": held * 1e3,
         "code_error_lsb": code_error(code, held),
         "cds_gain": gain,
+        "column_swing_mv": (column_reset - column_signal) * 1e3,
         "power_uw": average(time, power, *POWER_WINDOW) * 1e6,
         "trim_code": trim,
+        "held_cm_search_mv": held_common_mode(table, LAST_SEARCH_EDGE) * 1e3,
+        "held_cm_ramp_mv": held_common_mode(table, FIRST_STEP_EDGE) * 1e3,
     }
 
 

@@ -1,15 +1,18 @@
 """Drift of the trimmed offset over temperature, and the decks that measure it."""
 
+import os
 import re
 
+from measure import pairs
 from measure.waves import MeasureError
 
 REFERENCE_TEMP = 27.0
-PROBE_DEVICES = ["m.xdut.xcomp.xinp1.msky130_fd_pr__pfet_01v8_lvt",
-                 "m.xdut.xcomp.xinn1.msky130_fd_pr__pfet_01v8_lvt"]
+PROBE_TOP = [("xdut", "huacol")]
+PROBE_GATES = ["inp", "inn"]
 
 SEARCH_IMAGE = "$ROOT/build/rtl/trim_search.vvp"
 LOCAL_IMAGE = "./trim_search.vvp"
+FRAGMENT = re.compile(r"^\.include \$ROOT/(benches/\S+)[ \t]*$", re.MULTILINE)
 SEARCH_LOGIC = re.compile(r"^adigital .*?\n\+ .*?trim_logic\n", re.MULTILINE)
 
 
@@ -31,16 +34,35 @@ def analysis_temperature(log):
     return found.pop()
 
 
-def device_delvto(log, device):
-    """The delvto that the log prints for one device."""
-    pattern = re.escape(f"@{device}[delvto]") + r"\s*=\s*(\S+)"
+def probe_devices(text, top=PROBE_TOP, cell="comparator"):
+    """delvto paths of every comparator device whose gate is an input pin, found by connection.
+
+    An extracted cell renumbers its devices, so they are found by their gate nets in text,
+    the netlist of the cells together with the hierarchy above them.
+    """
+    try:
+        found = pairs.devices(text, top)
+    except pairs.MeasureError as error:
+        raise MeasureError(str(error)) from None
+    probes = []
+    for gate in PROBE_GATES:
+        chosen = [path for path, _, net, owner in found if owner == cell and net == gate]
+        if not chosen:
+            raise MeasureError(f"no device in {cell} has its gate on {gate.upper()}, so the netlist is not the expected one")
+        probes += chosen
+    return probes
+
+
+def device_delvto(log, probe):
+    """The delvto that the log prints for one probe path (@m...[delvto])."""
+    pattern = re.escape(probe) + r"\s*=\s*(\S+)"
     match = re.search(pattern, log, re.IGNORECASE)
     if not match:
-        raise MeasureError(f"the log prints no delvto for {device}")
+        raise MeasureError(f"the log prints no value for {probe}")
     try:
         return float(match.group(1))
     except ValueError:
-        raise MeasureError(f"delvto of {device} is not a number: {match.group(1)!r}") from None
+        raise MeasureError(f"{probe} is not a number: {match.group(1)!r}") from None
 
 
 def held_code_lines(code):
@@ -55,7 +77,19 @@ def held_code_lines(code):
     return "\n".join(lines) + "\n"
 
 
-def make_deck(template, root, header, netlist, temp, code=None):
+def inline_fragments(body, root):
+    """The deck with each included bench fragment ($ROOT/benches/...) written in place."""
+    def fragment(match):
+        path = os.path.join(root, match.group(1))
+        if not os.path.isfile(path):
+            raise MeasureError(f"the deck includes {match.group(1)}, which does not exist")
+        with open(path) as handle:
+            return handle.read().rstrip("\n") + "\n"
+
+    return FRAGMENT.sub(fragment, body)
+
+
+def make_deck(template, root, header, netlist, temp, probes, code=None):
     """An offset deck at one temperature, searching for the code or holding it.
 
     Only XSPICE lines differ between the decks, so every device draws the same
@@ -63,7 +97,7 @@ def make_deck(template, root, header, netlist, temp, code=None):
     """
     # ngspice folds the netlist to lower case, so the search image is linked into the run folder
     # under a lower-case name rather than named by a path that may hold capitals.
-    body = template.split("\n", 1)[1]
+    body = inline_fragments(template.split("\n", 1)[1], root)
     if code is None:
         if body.count(SEARCH_IMAGE) != 1:
             raise MeasureError(f"the offset deck does not name {SEARCH_IMAGE} once")
@@ -73,8 +107,10 @@ def make_deck(template, root, header, netlist, temp, code=None):
         body, count = SEARCH_LOGIC.subn(held_code_lines(code), body)
         if count != 1:
             raise MeasureError("the offset deck has no single trim search instance to replace")
-    probes = "".join(f"print @{device}[delvto]\n" for device in PROBE_DEVICES)
-    body, count = re.subn(r"^(tran .*\n)", lambda match: match.group(1) + probes, body,
+    if not probes:
+        raise MeasureError("no device to probe for its mismatch draw")
+    printed = "".join(f"print {probe}\n" for probe in probes)
+    body, count = re.subn(r"^(tran .*\n)", lambda match: match.group(1) + printed, body,
                           count=1, flags=re.MULTILINE)
     if count != 1:
         raise MeasureError("the offset deck has no tran line in its control block")

@@ -13,12 +13,15 @@ BOLTZMANN = 1.380649e-23
 POINTS_PER_PERIOD = 20
 MAX_POINTS = 4_000_000
 
+LATCH_POINTS = 5
 SCALARS = ["kelvin", "sample_interval_ns", "cds_gain", "az_capacitance_ff", "hold_capacitance_ff",
            "ramp_capacitance_ff", "comparator_gm_us", "first_stage_capacitance_ff",
-           "output_capacitance_ff", "gm_integral_fc_per_v", "output_weight", "regeneration_ps"]
+           "output_capacitance_ff", "gm_integral_fc_per_v", "output_weight", "latch_span_ps"]
+LATCH_WEIGHTS = [f"latch_weight_mv_per_fc_{index}" for index in range(1, LATCH_POINTS + 1)]
 FOLLOWER_SPECTRUM = "follower_spectrum.txt"
 COMPARATOR_SPECTRUM = "comparator_spectrum.txt"
-LATCH_SPECTRUM = "latch_spectrum.txt"
+LATCH_SPECTRA = [f"latch_spectrum_{index}.txt" for index in range(1, LATCH_POINTS + 1)]
+WHITE_BAND = (1e8, 1e9)
 
 
 def read_spectrum(path, columns=1):
@@ -84,18 +87,29 @@ def integrator_rms(frequency, density, time):
     return math.sqrt(power)
 
 
-def regeneration_charge(frequency, density, time_constant):
-    """RMS charge that a noise current density leaves on a node regenerating with the given time constant.
+def white_power(frequency, density, band=WHITE_BAND):
+    """Mean power density (per hertz) of a noise density over a band, as the level of its white part."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the spectrum has fewer than two points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    return float(np.mean(density[inside] ** 2))
 
-    A current i at time t counts as i exp(-t / time_constant) at the start of
-    regeneration, so the weight is time_constant^2 / (1 + (2 pi f time_constant)^2).
+
+def latch_rms(latch, weights, span):
+    """Input-referred RMS of the latch's noise along the decision.
+
+    latch holds one (frequency, current density on one output node) per
+    point, and weights the input volts per coulomb on OUTP at each point. Each
+    point stands for span seconds. A white current of one-sided density S,
+    weighted by w(t), leaves a variance of the integral of S w^2 / 2 dt, and
+    OUTN adds as much again.
     """
-    if time_constant <= 0:
-        raise MeasureError("the regeneration time constant must be positive")
-    power = _weighted_power(frequency, density,
-                            lambda grid: time_constant ** 2 / (1 + (2 * np.pi * grid * time_constant) ** 2),
-                            1 / time_constant)
-    return math.sqrt(power)
+    if len(latch) != len(weights) or not weights:
+        raise MeasureError(f"{len(latch)} latch spectra against {len(weights)} weights")
+    if span <= 0:
+        raise MeasureError("the span of a latch point must be positive")
+    variance = sum(white_power(*spectrum) * weight ** 2 * span / 2 for spectrum, weight in zip(latch, weights))
+    return math.sqrt(2 * variance)
 
 
 def ktc_rms(capacitance, kelvin):
@@ -126,16 +140,16 @@ def scalar(log, name):
     return value
 
 
-def comparator_terms(values, spectrum, latch):
+def comparator_terms(values, spectrum, latch, weights):
     """The comparator's noise terms at its input, in volts rms.
 
     The first stage integrates its input-referred density over the time in
     which gm, as it stood at the start of evaluation, would give the measured
-    integral of gm. Reset leaves kT/C on D1, D2, OUTP and OUTN, and the latch
-    adds the charge of its noise current (latch, per output node) over its
-    regeneration time constant. A charge on OUTP counts output_weight times a
-    charge on D1, and a charge on D1 over the integral of gm is a voltage at
-    the input.
+    integral of gm. Reset leaves kT/C on D1, D2, OUTP and OUTN, and a charge on
+    OUTP then counts output_weight times a charge on D1. A charge on D1 over
+    the integral of gm is a voltage at the input. The latch term weighs the
+    latch's noise current at each point along the decision with the weight
+    measured at that point (latch_rms).
     """
     kelvin = values["kelvin"]
     gm_integral = values["gm_integral_fc_per_v"] * 1e-15
@@ -143,20 +157,21 @@ def comparator_terms(values, spectrum, latch):
     integration_time = gm_integral / (values["comparator_gm_us"] * 1e-6)
     reset_charge = 2 * BOLTZMANN * kelvin * (values["first_stage_capacitance_ff"]
                                              + weight ** 2 * values["output_capacitance_ff"]) * 1e-15
-    latch_charge = 2 * (weight * regeneration_charge(*latch, values["regeneration_ps"] * 1e-12)) ** 2
+    latch_weights = [value * 1e-3 / 1e-15 for value in weights]
     return {
         "comparator_integration_mv": integrator_rms(*spectrum, integration_time),
         "comparator_reset_mv": math.sqrt(reset_charge) / gm_integral,
-        "comparator_latch_mv": math.sqrt(latch_charge) / gm_integral,
+        "comparator_latch_mv": latch_rms(latch, latch_weights, values["latch_span_ps"] * 1e-12),
     }, integration_time
 
 
-def read_noise(values, follower, comparator, latch):
+def read_noise(values, follower, comparator, latch, weights):
     """Every term referred to the held differential, in volts rms, with their total.
 
     values holds the SCALARS. follower is (frequency, column density, row-select
-    density), comparator is (frequency, input-referred density) and latch is
-    (frequency, noise current density on one output node).
+    density) and comparator is (frequency, input-referred density). latch holds
+    one (frequency, noise current density on one output node) for each point
+    along the decision, and weights their LATCH_WEIGHTS in mV per fC.
     """
     kelvin = values["kelvin"]
     gain = values["cds_gain"]
@@ -168,7 +183,7 @@ def read_noise(values, follower, comparator, latch):
     # The kit reads the channel noise of the fully-on row select low, so its share is counted twice.
     follower_power = cds_power(frequency, column, delay) + cds_power(frequency, row_select, delay)
 
-    parts, integration_time = comparator_terms(values, comparator, latch)
+    parts, integration_time = comparator_terms(values, comparator, latch, weights)
     terms = {
         "follower_mv": gain * math.sqrt(follower_power),
         "az_ktc_mv": math.sqrt(2) * ktc_rms(values["az_capacitance_ff"] * 1e-15, kelvin),
@@ -191,12 +206,13 @@ def main():
         raise MeasureError(f"the log {log_path} is missing")
     log = log_path.read_text()
     values = {name: scalar(log, name) for name in SCALARS}
+    weights = [scalar(log, name) for name in LATCH_WEIGHTS]
     follower = read_spectrum(folder / FOLLOWER_SPECTRUM, columns=2)
     comparator = read_spectrum(folder / COMPARATOR_SPECTRUM)
-    latch = read_spectrum(folder / LATCH_SPECTRUM)
+    latch = [read_spectrum(folder / name) for name in LATCH_SPECTRA]
 
     # refer every term to the held differential
-    terms, integration_time = read_noise(values, follower, comparator, latch)
+    terms, integration_time = read_noise(values, follower, comparator, latch, weights)
     report("integration_ns", integration_time * 1e9)
     for name, value in terms.items():
         report(name, value * 1e3)

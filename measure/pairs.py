@@ -9,6 +9,7 @@ INPUT_GATES = {"inp", "inn"}
 REFERENCE_GATES = {"rampp", "rampn", "ramp_p", "ramp_n"}
 LATCH_GATES = {"outp", "outn"}
 KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
 
 
 class MeasureError(ValueError):
@@ -19,7 +20,8 @@ def subcircuits(text):
     """{name: (ports, [(instance, nodes, model)])} of every .subckt in a netlist."""
     lines, found, current = [], {}, None
     for raw in text.split("\n"):
-        line = raw.strip()
+        # Drop an inline comment, or its last word would be taken for the model
+        line = raw.split("$", 1)[0].strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
@@ -54,6 +56,8 @@ def devices(text, top):
                 found.append((f"@m.{path}.{instance}.m{model}[delvto]", model, nodes[1], name))
             elif model in cells:
                 walk(f"{path}.{instance}", model)
+            elif not KIT_DEVICE.fullmatch(model):
+                raise MeasureError(f"{instance} in {name} is a {model}, which the netlist does not define")
 
     for instance, name in top:
         walk(instance.lower(), name.lower())
@@ -76,6 +80,12 @@ def varied(found, pair, comparator="comparator"):
             chosen.append((path, model, gate, cell))
     if len(chosen) < 2:
         raise MeasureError(f"pair {pair} ({PAIRS[pair]}) matches {len(chosen)} devices in {comparator}, so the netlist is not the expected one")
+
+    # Check that both sides of the pair were found
+    sides = {gate.replace("_", "")[-1] for _, _, gate, _ in chosen}
+    if sides != {"p", "n"}:
+        raise MeasureError(f"pair {pair} ({PAIRS[pair]}) has devices on one side only in {comparator}: "
+                           f"{sorted({gate for _, _, gate, _ in chosen})}")
     return chosen
 
 

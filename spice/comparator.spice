@@ -20,9 +20,9 @@ XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=
 * cancels instead of adding to the offset of one pair only.
 * Near 0.9 V at ss_cold a standard NMOS has little gate drive left after body effect, so the NMOS
 * is lvt and each PMOS sits in its own well on the ramp pin, without body effect.
-XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ settles 0.6 pF to a few percent of a step within the 5 ns reset at ss_cold
+XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ settles a 10 mV step on 0.6 pF to 0.1 mV within the 5 ns reset at ss_cold
 XSRPP ramp_p clkd RAMPP RAMPP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the upper ramp levels
-XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the RAMPP switch
+XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the RAMPP switch
 XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Take back the switches' channel charge
@@ -30,9 +30,9 @@ XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 * Dummies that turn on as the switches open take most of it back. The switch opens fast against
 * the 0.5 pF hold, so most of its charge lands there, and the NMOS dummies are full size rather
 * than half, as whole-column runs at 90 percent of full scale showed.
-XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDRPP ramp_p clke ramp_p RAMPP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDRNP ramp_n clke ramp_n RAMPN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Hold the ramp
@@ -46,6 +46,14 @@ XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 
 XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten times the diode, 100 uA
 XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
 XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
+
+* Hold the pair sources in reset
+* A fifth of the bias diode's current keeps each common source at a set level while its tail
+* switch is open. A floating source kept discharging through its pair for the whole reset, so
+* its level, and through the gate capacitance the held inputs, followed the last decisions
+* (0.38 mV of trip memory in the decision bench at ss_cold, schematic).
+XKEEPA source_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA, settles the source within the reset
+XKEEPB source_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA
 
 * Input quads
 * Each input is four units of W=8 drawn as two fingers; lvt keeps the tails saturated with gates at 0.9 V at ss_cold.

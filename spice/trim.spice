@@ -1,110 +1,183 @@
 * Huacol offset trim
 .subckt trim D1 D2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH VDD18 VSS
 
-* Capacitor pairs
-* Each bit swaps a pair whose members differ by a number of delta widths (0.04 um), so the load
-* summed over D1 and D2 never moves with the code. Every member is an lvt gate at L=1 held in
-* inversion by D1 or D2, below about 1 V, which covers the whole decision window.
-* Bits 0 to 3 take 1, 2, 4 and 8 deltas. At 16 and 32 deltas the trim bench measured bits 4 and
-* 5 at 1.6 and 2.9 bit-0 steps above the sum of the bits below them, which leaves a gap that no
-* code reaches, so they take 15 and 27 deltas. Bit 5 then lies 1.2 and 1.5 bit-0 steps below the
-* sum of bits 0 to 4 at tt and ff_hot, and 0.6 of a step above it at ss_cold, which still leaves
-* no gap. Mismatch of the pairs moves these margins, which only the offset bench's seeds sample.
+* Members and switches
+* Every member is a pfet_01v8 gate over an n-well tied to VSS, so it sits in accumulation and
+* its capacitance stays flat from about 0.5 V to beyond the first-stage level at the output
+* split. The trim bench read that level at 1.40 V at ss_cold, 1.37 V at tt and 1.32 V at ff_hot
+* (schematic, no mismatch). An inverted lvt member with its well on VDD18 leaves inversion near
+* 0.9 V at ss_cold. Each member reaches D1 or D2 through a transmission gate driven from bit and
+* bit_n, which conducts over the whole swing of D1 and D2.
+* Bits 0 to 2 and the half step are pairs of equal width whose lengths differ by whole units of
+* 0.05 um, all inside one model bin (L from 0.5 to 1 um), so a step is a difference of gate
+* area alone. The gates' own channel charge still moves the low steps under mismatch, as the
+* note "Trim members that stay connected" shows. Bit 0 is two one-unit pairs switched
+* together and the half step is one.
+* Bits 3 to 5 swing one, two and four identical members between D1 and D2. Each swung member
+* has an empty partner node behind the opposite gates, so D1 and D2 always see the same number
+* of conducting gates. A swung member weighs 7.5 bit-0 steps at ss_cold and 6.3 at ff_hot,
+* under the 8 that would leave a gap, and the spans are 28.1 mV down and 26.3 mV up at ss_cold
+* (trim bench, schematic, no mismatch).
 
 * Bit 0
-XINV0N bit_n0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local control
+XINV0N bit_n0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV0P bit_n0 TRIM0 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBUF0N bit0 bit_n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBUF0P bit0 bit_n0 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE0 VDD18 large0 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.54 l=1 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ small member plus 1 delta
-XSMALL0 VDD18 small0 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ common base of every pair
-XSW0A large0 bit0 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW0B large0 bit_n0 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW0C small0 bit0 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW0D small0 bit_n0 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB0N bit0 bit_n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB0P bit0 bit_n0 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLARGE0A VSS large0a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.55 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ one unit longer than the small member
+XSMALL0A VSS small0a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ common base of every pair, W below the 0.55 bin edge
+XSW0AAN large0a bit0 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gates, every switch alike
+XSW0AAP large0a bit_n0 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0ABN large0a bit_n0 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0ABP large0a bit0 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0ACN small0a bit0 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0ACP small0a bit_n0 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0ADN small0a bit_n0 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0ADP small0a bit0 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLARGE0B VSS large0b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.55 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSMALL0B VSS small0b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW0BAN large0b bit0 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0BAP large0b bit_n0 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0BBN large0b bit_n0 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0BBP large0b bit0 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0BCN small0b bit0 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0BCP small0b bit_n0 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0BDN small0b bit_n0 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW0BDP small0b bit0 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 1
 XINV1N bit_n1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV1P bit_n1 TRIM1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBUF1N bit1 bit_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBUF1P bit1 bit_n1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE1 VDD18 large1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.58 l=1 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 $ small member plus 2 deltas
-XSMALL1 VDD18 small1 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW1A large1 bit1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW1B large1 bit_n1 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW1C small1 bit1 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW1D small1 bit_n1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB1N bit1 bit_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB1P bit1 bit_n1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLARGE1 VSS large1 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.7 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ four units
+XSMALL1 VSS small1 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW1AN large1 bit1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1AP large1 bit_n1 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1BN large1 bit_n1 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1BP large1 bit1 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1CN small1 bit1 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1CP small1 bit_n1 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1DN small1 bit_n1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW1DP small1 bit1 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 2
 XINV2N bit_n2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV2P bit_n2 TRIM2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBUF2N bit2 bit_n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBUF2P bit2 bit_n2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE2 VDD18 large2 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.66 l=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ small member plus 4 deltas
-XSMALL2 VDD18 small2 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW2A large2 bit2 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW2B large2 bit_n2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW2C small2 bit2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW2D small2 bit_n2 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB2N bit2 bit_n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB2P bit2 bit_n2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLARGE2 VSS large2 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.9 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ eight units
+XSMALL2 VSS small2 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW2AN large2 bit2 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2AP large2 bit_n2 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2BN large2 bit_n2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2BP large2 bit2 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2CN small2 bit2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2CP small2 bit_n2 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2DN small2 bit_n2 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW2DP small2 bit2 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 3
 XINV3N bit_n3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV3P bit_n3 TRIM3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBUF3N bit3 bit_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBUF3P bit3 bit_n3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE3 VDD18 large3 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.82 l=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22 $ small member plus 8 deltas
-XSMALL3 VDD18 small3 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW3A large3 bit3 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW3B large3 bit_n3 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW3C small3 bit3 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW3D small3 bit_n3 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB3N bit3 bit_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB3P bit3 bit_n3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSWING3 VSS swing3 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ just under eight bit-0 steps at every corner
+XSW3AN swing3 bit3 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW3AP swing3 bit_n3 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW3BN swing3 bit_n3 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW3BP swing3 bit3 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW3CN empty3 bit3 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW3CP empty3 bit_n3 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW3DN empty3 bit_n3 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW3DP empty3 bit3 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 4
 XINV4N bit_n4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV4P bit_n4 TRIM4 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBUF4N bit4 bit_n4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBUF4P bit4 bit_n4 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE4 VDD18 large4 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ small member plus 15 deltas
-XSMALL4 VDD18 small4 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW4A large4 bit4 D1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wider for the larger member's RC
-XSW4B large4 bit_n4 D2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSW4C small4 bit4 D2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSW4D small4 bit_n4 D1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINVB4N bit4 bit_n4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB4P bit4 bit_n4 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSWING4A VSS swing4a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW4AAN swing4a bit4 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4AAP swing4a bit_n4 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4ABN swing4a bit_n4 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4ABP swing4a bit4 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4ACN empty4a bit4 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4ACP empty4a bit_n4 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4ADN empty4a bit_n4 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4ADP empty4a bit4 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWING4B VSS swing4b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW4BAN swing4b bit4 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4BAP swing4b bit_n4 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4BBN swing4b bit_n4 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4BBP swing4b bit4 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4BCN empty4b bit4 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4BCP empty4b bit_n4 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4BDN empty4b bit_n4 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW4BDP empty4b bit4 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 5
 XINV5N bit_n5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV5P bit_n5 TRIM5 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBUF5N bit5 bit_n5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBUF5P bit5 bit_n5 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE5 VDD18 large5 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=1.58 l=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ small member plus 27 deltas
-XSMALL5 VDD18 small5 VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW5A large5 bit5 D1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XSW5B large5 bit_n5 D2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XSW5C small5 bit5 D2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XSW5D small5 bit_n5 D1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XINVB5N bit5 bit_n5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVB5P bit5 bit_n5 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSWING5A VSS swing5a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW5AAN swing5a bit5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5AAP swing5a bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5ABN swing5a bit_n5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5ABP swing5a bit5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5ACN empty5a bit5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5ACP empty5a bit_n5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5ADN empty5a bit_n5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5ADP empty5a bit5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWING5B VSS swing5b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW5BAN swing5b bit5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5BAP swing5b bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5BBN swing5b bit_n5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5BBP swing5b bit5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5BCN empty5b bit5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5BCP empty5b bit_n5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5BDN empty5b bit_n5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5BDP empty5b bit5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWING5C VSS swing5c VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW5CAN swing5c bit5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5CAP swing5c bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5CBN swing5c bit_n5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5CBP swing5c bit5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5CCN empty5c bit5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5CCP empty5c bit_n5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5CDN empty5c bit_n5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5CDP empty5c bit5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWING5D VSS swing5d VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSW5DAN swing5d bit5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5DAP swing5d bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5DBN swing5d bit_n5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5DBP swing5d bit5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5DCN empty5d bit5 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5DCP empty5d bit_n5 D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5DDN empty5d bit_n5 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSW5DDP empty5d bit5 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Half-step element
-* Two pairs of half a delta each, against the bit-0 step of two deltas. The fixed pair leans
-* toward D2 and the switched pair leans toward D1 while SEARCH is low, so they cancel. With
-* SEARCH high both lean toward D2, which slows D2 by half a bit-0 step and keeps the total
-* load unchanged.
+* With SEARCH low the pair leans toward D1, and with SEARCH high toward D2, which moves the trip
+* by half a bit-0 step so that the sign-only search rounds.
 
 * The buffered node must not be called search, because SPICE names ignore case and it would
 * join the SEARCH pin into a latch that fights the pin's driver.
-XSRCHN search_n SEARCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRCHP search_n SEARCH VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSRCBN search_on search_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRCBP search_on search_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XHALFL VDD18 half_large VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.52 l=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ half delta, a quarter of the bit-0 step
-XHALFS VDD18 half_small VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XHSWA half_large search_n D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHSWB half_large search_on D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHSWC half_small search_n D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHSWD half_small search_on D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFIXL VDD18 fixed_large VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.52 l=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ half delta, a quarter of the bit-0 step
-XFIXS VDD18 fixed_small VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFSWA fixed_large VDD18 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, matches the switched pair
-XFSWB fixed_small VDD18 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVSN search_n SEARCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVSP search_n SEARCH VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINVSBN search_on search_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINVSBP search_on search_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLARGEH VSS largeh VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.55 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSMALLH VSS smallh VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSWHAN largeh search_n D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWHAP largeh search_on D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWHBN largeh search_on D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWHBP largeh search_n D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWHCN smallh search_n D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWHCP smallh search_on D2 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWHDN smallh search_on D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWHDP smallh search_n D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire estimates
 CWD1 D1 VSS 4f $ estimate

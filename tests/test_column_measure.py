@@ -69,6 +69,7 @@ def test_measure_on_a_known_row():
     assert figures["held_mv"] == pytest.approx(40.3 * LSB * 1e3)
     assert figures["code_error_lsb"] == pytest.approx(-0.3)
     assert figures["cds_gain"] == pytest.approx(0.84)
+    assert figures["column_swing_mv"] == pytest.approx(40.3 * LSB / 0.84 * 1e3)
     assert figures["power_uw"] == pytest.approx(80.0)
     assert figures["trim_code"] == 37
 
@@ -85,3 +86,15 @@ def test_measure_fails_on_a_truncated_record():
     row = {name: values[:3] for name, values in row.items()}
     with pytest.raises(MeasureError, match="outside the record"):
         measure(row)
+
+
+def test_held_common_mode_at_search_and_ramp():
+    row = synthetic_row(code=40, held=0.02, power=80e-6)
+    # INP falls by 10 mV between the search and the ramp, INN stays at 0.9 V
+    row["time"] = [0.0, column.LAST_SEARCH_EDGE, column.FIRST_STEP_EDGE - 1e-9] + row["time"][3:]
+    row["v(xdut.inp)"] = [0.91, 0.91] + [0.89] * (len(row["time"]) - 2)
+    row["v(xdut.inn)"] = [0.90] * len(row["time"])
+    row["v(col)"] = [1.8, 1.8, 1.8 - 0.02 / 0.84] + row["v(col)"][3:]
+    figures = measure(row)
+    assert figures["held_cm_search_mv"] == pytest.approx((0.91 + 0.90) / 2 * 1e3, abs=1e-6)
+    assert figures["held_cm_ramp_mv"] == pytest.approx((0.89 + 0.90) / 2 * 1e3, abs=1e-6)

@@ -21,8 +21,9 @@ VALUES = {
     "output_capacitance_ff": 20.0,
     "gm_integral_fc_per_v": 500.0,
     "output_weight": 5.0,
-    "regeneration_ps": 100.0,
+    "latch_span_ps": 200.0,
 }
+WEIGHTS = [4.0, 20.0, 10.0, 2.0, 1.0]
 
 
 def white(level, start=1.0, stop=1e11, points=20001):
@@ -69,10 +70,48 @@ def test_cds_removes_slow_noise():
     assert noise.cds_rms(frequency, density, 400e-9) < 1e-6 * math.sqrt(1e3) * 0.01
 
 
-def test_regeneration_charge_of_white_current():
-    # A white current S over a growth time constant tau leaves a charge of variance S tau / 4.
-    charge = noise.regeneration_charge(*white(2e-12), 100e-12)
-    assert charge == pytest.approx(math.sqrt(4e-24 * 100e-12 / 4), rel=0.02)
+def latch_spectra(level=2e-12):
+    return [white(level, start=1e6, stop=1e11, points=2001) for _ in WEIGHTS]
+
+
+def latch_known_answer(level=2e-12, span=200e-12):
+    # Each point leaves S w^2 span / 2 on OUTP, and OUTN as much again.
+    return level * math.sqrt(sum((weight * 1e12) ** 2 * span for weight in WEIGHTS))
+
+
+def test_latch_of_white_current():
+    weights = [weight * 1e12 for weight in WEIGHTS]
+    assert noise.latch_rms(latch_spectra(), weights, 200e-12) == pytest.approx(latch_known_answer(), rel=1e-6)
+
+
+def test_latch_does_not_depend_on_the_order_of_its_points():
+    spectra = latch_spectra()
+    spectra[1] = white(5e-12, start=1e6, stop=1e11, points=2001)
+    weights = [weight * 1e12 for weight in WEIGHTS]
+    forward = noise.latch_rms(spectra, weights, 200e-12)
+    backward = noise.latch_rms(spectra[::-1], weights[::-1], 200e-12)
+    assert forward == pytest.approx(backward, rel=1e-12)
+
+
+def test_white_power_averages_its_band():
+    frequency = np.logspace(6, 11, 2001)
+    density = np.where(frequency < 1e8, 1e-9, 2e-12)
+    assert noise.white_power(frequency, density) == pytest.approx(4e-24, rel=1e-9)
+
+
+def test_latch_with_unequal_counts_fails():
+    with pytest.raises(noise.MeasureError, match="latch spectra against"):
+        noise.latch_rms(latch_spectra(), [1e12] * 4, 200e-12)
+
+
+def test_latch_spectrum_outside_the_band_fails():
+    with pytest.raises(noise.MeasureError, match="fewer than two points"):
+        noise.latch_rms([white(2e-12, start=1.0, stop=1e7, points=100)], [1e12], 200e-12)
+
+
+def test_latch_without_span_fails():
+    with pytest.raises(noise.MeasureError, match="span"):
+        noise.latch_rms(latch_spectra(), [1e12] * 5, 0.0)
 
 
 def test_ktc_at_one_picofarad():
@@ -85,14 +124,12 @@ def test_total_adds_in_power():
 
 
 def test_comparator_terms():
-    latch = white(2e-12)
-    parts, integration_time = noise.comparator_terms(VALUES, white(10e-9), latch)
+    parts, integration_time = noise.comparator_terms(VALUES, white(10e-9), latch_spectra(), WEIGHTS)
     assert integration_time == pytest.approx(1e-9)
     assert parts["comparator_integration_mv"] == pytest.approx(10e-9 * math.sqrt(0.5e9), rel=0.02)
     reset = math.sqrt(2 * KT * (100e-15 + 25 * 20e-15)) / 500e-15
     assert parts["comparator_reset_mv"] == pytest.approx(reset, rel=1e-6)
-    latch_charge = math.sqrt(4e-24 * 100e-12 / 4)
-    assert parts["comparator_latch_mv"] == pytest.approx(math.sqrt(2) * 5 * latch_charge / 500e-15, rel=0.02)
+    assert parts["comparator_latch_mv"] == pytest.approx(latch_known_answer(), rel=1e-6)
 
 
 def test_read_noise_refers_every_term_to_the_held_differential():
@@ -100,7 +137,7 @@ def test_read_noise_refers_every_term_to_the_held_differential():
     frequency = np.linspace(1.0, 1e8, 200001)
     column = np.full_like(frequency, 100e-9)
     row_select = np.full_like(frequency, 20e-9)
-    terms, _ = noise.read_noise(VALUES, (frequency, column, row_select), white(10e-9), white(2e-12))
+    terms, _ = noise.read_noise(VALUES, (frequency, column, row_select), white(10e-9), latch_spectra(), WEIGHTS)
     follower = 0.8 * math.sqrt(2 * 1e8 * (100e-9 ** 2 + 20e-9 ** 2))
     assert terms["follower_mv"] == pytest.approx(follower, rel=0.01)
     assert terms["az_ktc_mv"] == pytest.approx(math.sqrt(2 * KT / 1200e-15), rel=1e-6)
@@ -118,7 +155,7 @@ def test_cds_gain_outside_its_range_fails():
     values = dict(VALUES, cds_gain=1.2)
     frequency, density = white(1e-9)
     with pytest.raises(noise.MeasureError, match="CDS gain"):
-        noise.read_noise(values, (frequency, density, density), white(1e-9), white(1e-12))
+        noise.read_noise(values, (frequency, density, density), white(1e-9), latch_spectra(), WEIGHTS)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -163,12 +200,20 @@ def test_run_without_its_folder_fails(monkeypatch, tmp_path):
         noise.main()
 
 
-def test_run_prints_every_figure(monkeypatch, tmp_path, capsys):
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.10e}\n" for name, value in VALUES.items()))
+def write_run(folder, skip=None):
+    log = "".join(f"{name} = {value:.10e}\n" for name, value in VALUES.items())
+    log += "".join(f"{name} = {value:.10e}\n" for name, value in zip(noise.LATCH_WEIGHTS, WEIGHTS) if name != skip)
+    (folder / "run.log").write_text(log)
     frequency, density = white(10e-9, stop=1e10, points=2001)
-    write_table(tmp_path / noise.FOLLOWER_SPECTRUM, frequency, density, density)
-    write_table(tmp_path / noise.COMPARATOR_SPECTRUM, frequency, density)
-    write_table(tmp_path / noise.LATCH_SPECTRUM, frequency, density * 1e-4)
+    write_table(folder / noise.FOLLOWER_SPECTRUM, frequency, density, density)
+    write_table(folder / noise.COMPARATOR_SPECTRUM, frequency, density)
+    for name in noise.LATCH_SPECTRA:
+        if name != skip:
+            write_table(folder / name, frequency, density * 1e-4)
+
+
+def test_run_prints_every_figure(monkeypatch, tmp_path, capsys):
+    write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     noise.main()
     printed = capsys.readouterr().out
@@ -179,7 +224,19 @@ def test_run_prints_every_figure(monkeypatch, tmp_path, capsys):
 
 
 def test_run_with_a_missing_spectrum_fails(monkeypatch, tmp_path):
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value:.10e}\n" for name, value in VALUES.items()))
+    write_run(tmp_path)
+    (tmp_path / noise.FOLLOWER_SPECTRUM).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(noise.MeasureError, match="follower_spectrum.txt is missing"):
+        noise.main()
+
+
+@pytest.mark.parametrize("skip, message", [
+    ("latch_spectrum_3.txt", "latch_spectrum_3.txt is missing"),
+    ("latch_weight_mv_per_fc_2", "latch_weight_mv_per_fc_2 0 times"),
+])
+def test_run_without_a_latch_point_fails(monkeypatch, tmp_path, skip, message):
+    write_run(tmp_path, skip=skip)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(noise.MeasureError, match=message):
         noise.main()

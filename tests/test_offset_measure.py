@@ -30,13 +30,19 @@ def test_offset_sign():
     assert offset_at_trip(0.900, 0.902, 0.9005, 0.900) == pytest.approx(-2.5e-3)
 
 
-def synthetic_sweep(trip_rampp, inp=0.905, inn=0.903):
-    """Sweep whose comparator decides high once RAMPP falls below trip_rampp."""
+def synthetic_sweep(trip_rampp, inp=0.905, inn=0.903, prior_high=None):
+    """Sweep whose comparator decides high once RAMPP falls below trip_rampp.
+
+    Tested levels fall from 0.905 V in 0.2 mV steps, each after a prior one ramp step above.
+    prior_high forces the prior before that tested level to decide high.
+    """
     time, rampp, dout = [], [], []
-    for step in range(offset.SWEEP_STEPS):
-        edge = offset.SWEEP_START + step * offset.CLOCK
-        level = 0.905 - step * 1e-4
-        high = 1.8 if level < trip_rampp else 0.0
+    for cycle in range(2 * offset.SWEEP_LEVELS):
+        edge = offset.SWEEP_START + cycle * offset.CLOCK
+        index, prior = divmod(cycle, 2)
+        prior = not prior
+        level = 0.905 - index * 2e-4 + (0.5 / 128 if prior else 0.0)
+        high = 1.8 if level < trip_rampp or (prior and index == prior_high) else 0.0
         for moment in (edge - 2e-9, edge + 1e-9, edge + 9.5e-9):
             time.append(moment)
             rampp.append(level)
@@ -47,12 +53,18 @@ def synthetic_sweep(trip_rampp, inp=0.905, inn=0.903):
 
 
 def test_sweep_offset_on_a_known_trip():
-    # trips between the 0.9015 and 0.9014 V steps, so RAMPP - RAMPN = 1.45 mV and INP - INN = 2 mV
-    assert sweep_offset(synthetic_sweep(0.9015)) == pytest.approx(0.55e-3, abs=1e-7)
+    # trips between the 0.9016 and 0.9014 V levels, so RAMPP - RAMPN = 1.5 mV and INP - INN = 2 mV
+    assert sweep_offset(synthetic_sweep(0.9015)) == pytest.approx(0.5e-3, abs=1e-7)
 
 
 def test_sweep_offset_negative():
-    assert sweep_offset(synthetic_sweep(0.9035, inp=0.900, inn=0.901)) == pytest.approx(-4.45e-3, abs=1e-7)
+    # trips between 0.9036 and 0.9034 V with INP - INN = -1 mV
+    assert sweep_offset(synthetic_sweep(0.9035, inp=0.900, inn=0.901)) == pytest.approx(-4.5e-3, abs=1e-7)
+
+
+def test_sweep_offset_reads_only_tested_levels():
+    # trips between 0.8976 and 0.8974 V; a read of the priors would land 3.9 mV away
+    assert sweep_offset(synthetic_sweep(0.8975)) == pytest.approx(4.5e-3, abs=1e-7)
 
 
 def test_sweep_without_trip_fails():
@@ -60,11 +72,25 @@ def test_sweep_without_trip_fails():
         sweep_offset(synthetic_sweep(0.0))
 
 
+def test_high_prior_before_the_trip_fails():
+    with pytest.raises(MeasureError, match="prior before tested level 3 decided high"):
+        sweep_offset(synthetic_sweep(0.9015, prior_high=3))
+
+
+def test_high_prior_after_the_trip_is_allowed():
+    assert sweep_offset(synthetic_sweep(0.9015, prior_high=30)) == pytest.approx(0.5e-3, abs=1e-7)
+
+
+def test_held_common_mode():
+    table = synthetic_sweep(0.9015, inp=0.910, inn=0.900)
+    assert offset.held_common_mode(table, offset.SWEEP_START + offset.CLOCK) == pytest.approx(0.905)
+
 
 def search_table(high_edges):
     """SEARCH high from 4 ns before to 4 ns after each listed clock edge, low elsewhere."""
-    stop = offset.SWEEP_START + offset.SWEEP_STEPS * offset.CLOCK
-    time = [offset.SEARCH_START - 10e-9 + index * 1e-9 for index in range(int((stop - offset.SEARCH_START) / 1e-9) + 20)]
+    first = offset.SEARCH_START - 40e-9
+    stop = offset.SWEEP_START + 2 * offset.SWEEP_LEVELS * offset.CLOCK
+    time = [first + index * 1e-9 for index in range(int((stop - first) / 1e-9) + 20)]
     search = [1.8 if any(abs(moment - edge) < 4e-9 for edge in high_edges) else 0.0 for moment in time]
     return {"time": time, "v(vdd18)": [1.8] * len(time), "v(search)": search}
 
@@ -86,11 +112,17 @@ def test_search_decisions_counts_a_short_search():
     assert offset.search_decisions(search_table(search_edges(5))) == 5
 
 
+def test_search_decisions_counts_an_early_search():
+    # SEARCH high at a dummy clock before the search counts as well
+    early = [offset.SEARCH_START - offset.CLOCK]
+    assert offset.search_decisions(search_table(early + search_edges(6))) == 7
+
+
 def test_held_movement_is_the_span_of_the_differential():
     table = synthetic_sweep(0.9015)
     table["v(xdut.inp)"] = [0.905 + 1e-6 * index for index in range(len(table["time"]))]
-    # INP rises 1 uV per point, three points per step, over 101 steps
-    assert offset.held_movement(table) == pytest.approx(3e-6 * (offset.SWEEP_STEPS - 1), rel=1e-6)
+    # INP rises 1 uV per point, three points per cycle, two cycles per tested level
+    assert offset.held_movement(table) == pytest.approx(6e-6 * (offset.SWEEP_LEVELS - 1), rel=1e-6)
 
 
 def test_held_movement_of_a_short_record_fails():

@@ -73,3 +73,43 @@ def test_trip_gives_offset_with_its_sign():
 def test_bad_bisection_logs_fail(log, message):
     with pytest.raises(pairs.MeasureError, match=message):
         pairs.trip_offset_mv(log)
+
+
+EXTRACTED = (Path(__file__).parent / "cases" / "extracted_netlist.spice").read_text()
+EXTRACTED_TOP = [("xcmp", "comparator"), ("xtrim", "trim"), ("xlatch", "sr_latch")]
+
+
+@pytest.mark.parametrize("pair, expected", [
+    (1, {"x0", "x1", "x6", "x7"}),
+    (2, {"x2", "x3", "x4", "x5"}),
+    (3, {"x10", "x11"}),
+    (4, {"x8", "x9"}),
+])
+def test_pairs_of_a_flat_renumbered_cell(pair, expected):
+    chosen = pairs.varied(pairs.devices(EXTRACTED, EXTRACTED_TOP), pair)
+    assert {path.split(".")[2] for path, *_ in chosen} == expected
+
+
+def test_every_device_of_the_extracted_cells():
+    found = pairs.devices(EXTRACTED, EXTRACTED_TOP)
+    # fourteen MOS in the comparator, two in the trim, two in the latch; the capacitors are not MOS
+    assert len(found) == 18
+    assert "@m.xtrim.x1.msky130_fd_pr__nfet_01v8[delvto]" in [path for path, *_ in found]
+
+
+def test_pair_on_one_side_only_fails():
+    text = EXTRACTED.replace("X6 D1 INN", "X6 D1 INP").replace("X7 source_b INN", "X7 source_b INP")
+    with pytest.raises(pairs.MeasureError, match="one side only"):
+        pairs.varied(pairs.devices(text, EXTRACTED_TOP), 1)
+
+
+def test_inline_comment_is_not_a_model():
+    text = NETLIST.replace("XM1a D2 INP TA VDD18 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5",
+                           "XM1a D2 INP TA VDD18 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 $ area for offset sigma")
+    assert len(pairs.devices(text, TOP)) == 13
+
+
+def test_undefined_cell_below_the_top_fails():
+    text = EXTRACTED.replace(".subckt sr_latch", ".subckt sr_latch_old")
+    with pytest.raises(pairs.MeasureError, match="sr_latch, which the netlist does not define"):
+        pairs.devices(text, [("xdut", "huacol")])
