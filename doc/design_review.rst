@@ -208,3 +208,181 @@ concrete cases, on the schematic. Its findings and their state are listed below.
      - low
      - None needed.
      - Row power (column bench).
+
+Review of the first landing
+---------------------------
+
+The landed schematic column was read with its netlists, benches and measurement code, and the
+offset, noise and column benches were run again on it. The findings below are the result. Each
+fix was run on the schematic, and the rows that judge offset and decision time now run on the
+extracted comparator and trim array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The trim members reached D1 and D2 through lone NMOS switches with their gates on VDD18,
+       which stopped conducting near 1.1 V at tt and 0.9 V at ss_cold, while the outputs split
+       with the first stage near 1.3 to 1.5 V. The trim's weight then followed each switch's
+       threshold, and the span ran from 26 mV at ss_cold to 48 mV at ff_hot.
+     - high
+     - Members are pfet_01v8 gates over an n-well on VSS, in accumulation, whose capacitance is
+       flat above 0.6 V. Each member reaches D1 or D2 through a transmission gate (see the notes
+       on trim members and on trim margins).
+     - Own row trim_margin (trim bench, every corner and ten seeds), which reads the split level
+       and the gate and member margins from replica devices. The minimum transmission gate still
+       has a dead band near 0.85 V at ss_cold (V1 below), so the row is pending.
+   * - L2
+     - The steps were differences of 0.04 um in 4 to 13 fF members, so mismatch moved them. At tt
+       seed 1 the step from code 27 to 28 was 2.4 bit-0 steps, and SEARCH moved the trip the
+       wrong way, which left -2.15 mV after the search.
+     - high
+     - Bit 0 is two one-unit pairs and the half step one, all of equal width with lengths that
+       differ by whole 0.05 um units in one model bin. Bits 3 to 5 swing one, two and four
+       identical members. The steps of bits 0 to 2 still move with the mismatch of the minimum
+       transmission gates' channel charge.
+     - Own rows trim_half_step, trim_gap and trim_carry_step with ten seeds at every corner
+       (trim bench), and row offset_after_trim. These rows are pending with their figures (V2
+       below).
+   * - L3
+     - The first stage integrated for about 0.45 ns before the lvt latch engaged, a gain near 2.3
+       at ff_hot, so output reset (0.40 mV) and latch (0.62 mV) noise outweighed integration
+       (0.35 mV), and read noise was 0.87 mV.
+     - high
+     - A standard-threshold latch PMOS saturated the first stage first (2.87 mV) and a larger
+       trim load gave 0.97 mV, so neither was kept. The latch term is now taken along the
+       regeneration, at five points each weighted at its own time (see the note on the latch
+       noise estimate).
+     - Row read_noise (noise bench, every corner), which prints each term. It is 0.829 mV at
+       ff_hot on the schematic and stays pending.
+   * - L4
+     - The floating held pair rose 11 to 13 mV on the first evaluations after a rest and sagged
+       in the pause after the search, while the ramp pair was resampled every cycle.
+     - medium
+     - Three dummy clock cycles before the search and three before the ramp in every bench that
+       runs them, and 2 uA keeper devices from TBIAS that hold each pair's source in reset.
+     - The offset and column benches print the held common mode at the last search decision and
+       at the first ramp step (898.4 and 898.5 mV at tt, schematic).
+   * - L5
+     - The trip after six high decisions lay 0.59 to 1.30 mV from the trip after six low ones.
+       The NOR latch loaded OUTP and OUTN with a Miller capacitance that followed the stored
+       state, the decision bench held RAMPP at its prior level while sampling, and the pair
+       sources floated in reset.
+     - high
+     - Each comparator output now drives one inverter into a NAND latch, the bench samples at
+       VCM as a row does, and keeper devices bias the pair sources in reset (see the note on the
+       memory of the last decision).
+     - Own row decision_memory (at most 0.2 mV, decision bench, every corner): 0.029, 0.000 and
+       0.029 mV at tt, ss_cold and ff_hot on the schematic. The offset bench takes its trip
+       after priors one ramp step away (see the note on decisions before the offset bench's trip).
+   * - L6
+     - An early front-end deck was used by no configuration or target.
+     - low
+     - Removed.
+     - Reading.
+   * - L7
+     - The offset, decision and tail benches repeated their supplies, test-mode controls, trim
+       drivers and search logic.
+     - low
+     - The offset and tail benches include one fragment, benches/test_mode.spice. signoff
+       inlines it and rewrites the d_cosim image path inside it. The decision bench still has its
+       own lines. It could include the fragment with the search never started, which was not
+       done in this round.
+     - Reading; the offset and tail rows run through the fragment.
+   * - L8
+     - The drawn core, its analog configuration and the wider trim runs add to a CI that already
+       took 18 minutes.
+     - medium
+     - The planted layout fault aims at LVS, which takes seconds. A shorter deck for the trim's
+       mismatch rows was tried and saved only 6 % of a run, because the margin row needs every
+       code, so the trim bench runs whole for every sample.
+     - The elapsed time that ``.ci/run`` prints, stated in the README.
+   * - L9
+     - A dark pixel was held at 29 mV (tt) and 23 mV (ss_cold), codes 8 and 6, because the
+       transfer pulse pulls the floating diffusion down by its channel charge and feedthrough.
+     - medium
+     - A conversion in test mode, with both plates on VCM, reads code 0 at every corner, so the
+       comparator and ramp add no pedestal. The pixel's pedestal is a black level that you
+       subtract (see the note on the dark pedestal).
+     - Make target dark_conversion, recorded in its note.
+
+Review of the redrawn comparator and trim array
+-----------------------------------------------
+
+A reviewer who had no part in the redraw read the new comparator, trim array and SR latch with
+their benches, ran the trim bench at ss_cold and ff_hot (nominal, and ff_hot samples 1 to 4) and
+the decision bench at ss_cold on the schematic, and ran the trim search on the measured steps in
+a short model of the search logic. The findings and their state are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The minimum transmission gates of the trim have a dead band at ss_cold: with body effect
+       neither half conducts near 0.85 V (margin -146 mV), below the split level of 1.40 V, so
+       every member lags D1 and D2 inside the decision window.
+     - high
+     - Not fixed. Gates of lvt halves, or a trim with no switch on D1 and D2, would remove it.
+     - Own row trim_margin, pending.
+   * - V2
+     - The low bits and the half step still follow the gates' mismatch. At ff_hot samples 1 to 4
+       bit 1 weighs 1.56 to 3.40 bit-0 steps, the half step 0.35 to 0.86 and the gap 0.13 to 1.40,
+       and the search on those steps ends up to 1.51 mV from the trip.
+     - high
+     - Not fixed. Taking the switches off D1 and D2 for bits 0 to 2 and the half step (a member
+       whose well or diffusion is switched between VSS and VDD18) is the next attempt.
+     - Own rows trim_half_step, trim_gap and trim_carry_step and row offset_after_trim, pending.
+   * - V3
+     - The own trim rows are in bit-0 steps, so they do not bound the residual in millivolts. Sample
+       1 at ff_hot passes trim_half_step and trim_gap, yet an offset just under +5.25 mV keeps
+       code 35 and leaves 1.12 mV, because that code step is 1.82 mV.
+     - medium
+     - Not done. A row on the worst residual of the search, computed from the measured steps,
+       would bound it.
+     - Row offset_after_trim, which measures the residual of the search itself.
+   * - V4
+     - trim_carry_step fails on swung members below their binary weight, which only overlap codes
+       and still let the rounding search end within half a step (0.52 mV at ss_cold and 0.78 mV at
+       ff_hot, nominal). Its text also said the search would then leave more than three quarters
+       of a step.
+     - medium
+     - The lower bound stays, because every step must keep its sign under mismatch (the
+       architecture, Decisions that shape the design, decision 7). The row's text and the note on
+       trim margins were corrected.
+     - Own row trim_carry_step, pending.
+   * - V5
+     - signoff/pending did not list the trim rows that fail.
+     - medium
+     - Listed with their figures.
+     - The CI run's verdict.
+   * - V6
+     - trim_margin reads one replica of each kind, so ten samples reach about 1.6 sigma, while the
+       worst of 48 gates of each kind lies near 2.3 sigma. The margin is overstated by about 10 mV
+       (NMOS) and 17 mV (PMOS).
+     - low
+     - Not fixed. The row is pending for V1 anyway.
+     - Reading of the trim bench.
+   * - V7
+     - The trim netlist gave swung weights of 7.5 and 6.3 bit-0 steps, where the bench measures
+       7.0 at ss_cold and 6.6 at ff_hot, and said that every gate conducts over the whole swing.
+     - low
+     - Rewritten from the reviewer's trim runs.
+     - Reading.
+
+The reviewer also found these sound: the trip memory is 3.7 uV at ss_cold with a relative
+tolerance of 1e-6 and 16 bisection steps, so the row's zero is not a rounding artefact; the
+keepers leave no node floating and do not move the trip; SEARCH is high for exactly six edges and
+TRIM moves only in reset in the offset and column benches; and the NAND latch settles to the right
+state after a 50 uV decision at ss_cold.

@@ -7,7 +7,8 @@
 * split. The trim bench read that level at 1.40 V at ss_cold, 1.37 V at tt and 1.32 V at ff_hot
 * (schematic, no mismatch). An inverted lvt member with its well on VDD18 leaves inversion near
 * 0.9 V at ss_cold. Each member reaches D1 or D2 through a transmission gate driven from bit and
-* bit_n, which conducts over the whole swing of D1 and D2.
+* bit_n. The minimum gate conducts over the swing of D1 and D2 except near 0.85 V at ss_cold,
+* where the trim bench finds neither half on (margin -146 mV, schematic, no mismatch).
 * Bits 0 to 2 and the half step are pairs of equal width whose lengths differ by whole units of
 * 0.05 um, all inside one model bin (L from 0.5 to 1 um), so a step is a difference of gate
 * area alone. The gates' own channel charge still moves the low steps under mismatch, as the
@@ -15,7 +16,7 @@
 * together and the half step is one.
 * Bits 3 to 5 swing one, two and four identical members between D1 and D2. Each swung member
 * has an empty partner node behind the opposite gates, so D1 and D2 always see the same number
-* of conducting gates. A swung member weighs 7.5 bit-0 steps at ss_cold and 6.3 at ff_hot,
+* of conducting gates. A swung member weighs 7.0 bit-0 steps at ss_cold and 6.6 at ff_hot,
 * under the 8 that would leave a gap, and the spans are 28.1 mV down and 26.3 mV up at ss_cold
 * (trim bench, schematic, no mismatch).
 
@@ -82,7 +83,7 @@ XINV3N bit_n3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XINV3P bit_n3 TRIM3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVB3N bit3 bit_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVB3P bit3 bit_n3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSWING3 VSS swing3 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ just under eight bit-0 steps at every corner
+XSWING3 VSS swing3 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.655 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ under eight bit-0 steps, so bits 3 to 5 overlap the bits below
 XSW3AN swing3 bit3 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW3AP swing3 bit_n3 D1 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW3BN swing3 bit_n3 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

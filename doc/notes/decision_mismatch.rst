@@ -11,7 +11,7 @@ tail margin and the trip memory that the bench prints are listed beside it.
 Run
 ---
 
-The command ``signoff sim -j 2 benches/decision_mismatch.toml decision`` finished at 2026-12-25 18:09 UTC on the schematic netlists and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
+The command ``signoff sim -j 1 benches/decision_mismatch.toml decision`` finished at 2026-12-25 19:43 UTC on the schematic netlists and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
 
 Figures
 -------
@@ -30,27 +30,27 @@ Figures
    * - decision
      - ss_cold_sample_1
      - 1
-     - 2.606
-     - 2.537
-     - 2.606
-     - 114.3
+     - 2.635
+     - 2.557
+     - 2.635
+     - 114.7
      - 0
    * - decision
      - ss_cold_sample_10
      - 10
-     - 2.617
-     - 2.509
-     - 2.617
-     - 107.4
-     - 0.02929
+     - 2.625
+     - 2.555
+     - 2.625
+     - 107.7
+     - 0.01465
    * - decision
      - ss_cold_sample_2
      - 2
-     - 2.41
-     - 2.335
-     - 2.41
-     - 96.77
-     - 0.02929
+     - 2.443
+     - 2.356
+     - 2.443
+     - 97.18
+     - 0.08789
    * - decision
      - ss_cold_sample_3
      - 3
@@ -62,27 +62,27 @@ Figures
    * - decision
      - ss_cold_sample_4
      - 4
-     - 2.621
-     - 2.513
-     - 2.621
-     - 113.1
-     - 0.04394
+     - 2.66
+     - 2.561
+     - 2.66
+     - 113.4
+     - 0
    * - decision
      - ss_cold_sample_5
      - 5
-     - 2.338
-     - 2.287
-     - 2.338
-     - 75.11
-     - 0.0586
+     - 2.35
+     - 2.268
+     - 2.35
+     - 75.61
+     - 0.1611
    * - decision
      - ss_cold_sample_6
      - 6
-     - 2.31
-     - 2.197
-     - 2.31
-     - 80.54
-     - 0.02929
+     - 2.307
+     - 2.231
+     - 2.307
+     - 80.88
+     - 0.1025
    * - decision
      - ss_cold_sample_7
      - 7
@@ -94,19 +94,19 @@ Figures
    * - decision
      - ss_cold_sample_8
      - 8
-     - 2.44
-     - 2.345
-     - 2.44
-     - 91.41
+     - 2.452
+     - 2.357
+     - 2.452
+     - 91.76
      - 0.01465
    * - decision
      - ss_cold_sample_9
      - 9
-     - 2.234
-     - 2.169
-     - 2.234
-     - 69.87
-     - 0
+     - 2.242
+     - 2.176
+     - 2.242
+     - 70.31
+     - 0.04394
 
 Spread over the samples
 -----------------------
@@ -122,10 +122,10 @@ Spread over the samples
      - Greatest
    * - ss_cold
      - 8
-     - 2.447
-     - 0.1523
-     - 2.234
-     - 2.621
+     - 2.464
+     - 0.1608
+     - 2.242
+     - 2.66
 
 Rows
 ----

@@ -41,7 +41,7 @@ Floorplan
    * - comparator
      - 1 (PMOS)
      - Clock buffers, ramp PMOS switches in wells on RAMPP and RAMPN, bias diode, tails, tail
-       switches
+       switches, source keepers
    * - comparator
      - 2 and 3
      - Input quad A (n-well on source_a), latch and reset devices, input quad B (n-well on
@@ -71,11 +71,11 @@ the same track span, the same free track on each side and spines of the same len
 side. Their order in the channel alternates from row to row (between the two quad rows, and over
 the four group rows of the trim array), so a neighbour that one member has in one channel the
 other has in the next. The outputs take the lowest tracks, since each femtofarad on them costs
-more time than on D1 and D2. The reset
-clock clkb runs on the track exactly between OUTP and OUTN and its spine between theirs, because
-the latch is so sensitive to the clock's kick on its outputs that 0.3 fF of difference (OUTN
-2.28 fF against OUTP 1.98 fF to clkb) moved the trip point by 5.4 mV (core bench, tt, no
-mismatch, extracted, run with the two values set equal for comparison).
+more time than on D1 and D2. The reset clock clkb runs on the track exactly between OUTP and
+OUTN and its spine between theirs, because the latch is so sensitive to the clock's kick on its
+outputs that 0.3 fF of difference (OUTN 2.28 fF against OUTP 1.98 fF to clkb) moved the trip
+point by 5.4 mV (core bench, tt, no mismatch, extracted, run with the two values set equal for
+comparison).
 
 The trim array is built from the switch names, which end in a side (A to D) and a type (N or P)
 after the name of their group, so a group needs no entry of its own. Each group is mirrored
@@ -87,7 +87,9 @@ track below the D1 and D2 tracks, so they have the same neighbours and short str
 group has no member on side C (bits 3 to 5, whose C and D gates lead to an empty node), a ghost
 of the side-A member stands in its place: its gate bar, contact and stripe, drawn without
 diffusion, on the empty node. Without it the empty node carried 1.3 fF less wiring than the
-swung node (2.70 against 3.96 fF), which added about 3 bit-0 steps to each swung member.
+swung node (2.70 against 3.96 fF), and the trim bench at tt read a gap of 2.9 bit-0 steps, with
+the unit length of 0.045 um that the schematic then had. With it the gap reads 0.23 (trim bench,
+tt, no mismatch, comparator and trim extracted).
 
 What extraction adds
 --------------------
@@ -152,19 +154,19 @@ at mid scale. The schematic runs use the schematic without its wire estimates.
      - Trip from VCM, schematic (mV)
    * - tt
      - 2.74
-     - 1.16
+     - 1.17
      - 6.9
-     - -0.5
+     - 0.0
    * - ss_cold
      - 4.24
-     - 1.81
+     - 1.79
      - 5.2
      - -0.3
    * - ff_hot
      - 2.07
      - 0.92
      - 8.8
-     - -0.3
+     - -0.2
 
 The row core_decision_time (at most 3.5 ns) is missed at ss_cold by 0.74 ns. The layout moves the
 trip point by 6 to 9 mV, which the trim takes. Most of the loss is the trim array's wiring on D1
@@ -176,9 +178,10 @@ mismatch, comparator and trim extracted, the other blocks schematic).
 
 The same load shrinks the trim steps, whose lever is the members' capacitance against the whole
 of D1 and D2. The macro's trim bench at tt gives spans of 17.5 mV down and 17.6 mV up against
-32.6 and 32.2 mV on the schematic, a bit-0 step of 0.82 mV against 1.23 mV, a gap of 0.23 bit-0
-steps, a half step of 0.88 bit-0 steps and a worst carry step of -2.4 bit-0 steps (trim bench,
-tt, no mismatch, comparator and trim extracted, the other blocks schematic).
+35.4 and 35.0 mV on the schematic, a bit-0 step of 0.82 mV against 1.36 mV, a gap of 0.23 bit-0
+steps (0 on the schematic), a half step of 0.88 bit-0 steps (0.50) and a worst carry step of
+-2.4 bit-0 steps (-0.51), from the trim bench at tt with no mismatch, the extracted runs with the
+comparator and trim extracted and the other blocks schematic.
 
 The same layout script drew the previous trim array (48 lone NMOS switches) with 34.5 fF on D1,
 and the core bench then gave 2.87 ns at ss_cold and the macro's decision bench 3.73 ns. In an

@@ -56,9 +56,12 @@ held differential, from whole-column schematic runs at level 0.9 with the ramp r
      - +0.38
      - -1.33
      - -0.43
-   * - W=8 switches, W=8 NMOS dummies (adopted)
+   * - W=8 switches, W=8 NMOS dummies (adopted at the first landing)
      - +0.27
      - -0.92
      -
 
-The code errors of the adopted switch at 10, 50 and 90 % of full scale are in the README.
+The NMOS switches and their dummies were later widened to W=16, because the W=8 switch still
+left the held ramp 0.36 mV short of a 10.6 mV step at ss_cold, which the decision bench read as
+memory of the last decision (see the note on that memory). The code errors of the present switch
+at 10, 50 and 90 % of full scale are in the README.

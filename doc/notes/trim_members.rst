@@ -79,4 +79,6 @@ steps, so width alone does not cure it.
 
 The offset bench over ten seeds (schematic, the array before its last resizing, with units of
 0.045 um and swung members of L=0.6) left offsets from -1.37 to +1.01 mV at tt and from -1.29
-to +1.57 mV at ss_cold after the search, so offset_after_trim is not met.
+to +1.57 mV at ss_cold after the search, so offset_after_trim is not met there. With the
+adopted sizes the offset bench (ten seeds, schematic) left offsets from -0.97 to +1.21 mV at
+tt, one seed outside the row, and from -0.62 to +0.87 mV at ff_hot.

@@ -49,7 +49,7 @@ Every switch stops conducting well before the split, at a level set by its own t
 the trim's weight follows corner, temperature and each switch's mismatch. This is why the span
 is 26.3/25.0 mV at ss_cold and 46.1/48.8 mV at ff_hot. The step at the carry of bit 5 is
 negative at every corner, because bit 5 (27 deltas) lies below the sum of bits 0 to 4 (30
-deltas), and the search can then end more than three quarters of a step from the trip.
+deltas), so that code step reverses its sign.
 
 Mismatch makes it worse. The same bench at tt on mismatch seeds 1 to 4 (schematic) read:
 

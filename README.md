@@ -21,9 +21,18 @@ switches are g5v0d10v5 devices on 3.3 V, and the rest runs on 1.8 V, from -20 to
 
 The comparator samples RAMPP and RAMPN onto 520 fF in each reset, so the ramp-side gates float
 during evaluation as the held inputs do. Each tail is a PMOS current source whose gate stays on
-TBIAS, with a clocked switch below it. The trim search updates TRIM on the falling edge of CLK,
+TBIAS, with a clocked switch below it, and a 2 uA keeper from TBIAS holds each pair's source in
+reset. Each comparator output drives one inverter into a NAND latch, so the load on OUTP and OUTN
+does not depend on the last decision. The trim members are PMOS gates in accumulation that reach
+D1 or D2 through transmission gates. The trim search updates TRIM on the falling edge of CLK,
 while the comparator is in reset, and holds the half-step element on SEARCH during its six
-decisions so that the search rounds.
+decisions so that the search rounds. A few dummy clock cycles run before the search and before
+the ramp, so the held common mode is settled when the decisions count.
+
+The comparator and the trim array are drawn by a klayout.db script with common-centroid input
+quads. Both cells pass DRC and LVS in their own sign-off configuration, but their extracted
+netlists do not yet meet the macro's rows (see Results), so the macro's benches still simulate
+the schematics of every block.
 
 ## Pins
 
@@ -82,15 +91,16 @@ noise analysis. The design notes in `doc/notes/` give the failures met on the wa
 
 ## Running it
 
-You need the tools that `.ci/run` checks for (ngspice 45, Icarus Verilog, the sky130A PDK under
-`PDK_ROOT`) and `signoff`, the project's sign-off tool. Only a run whose last line reads
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+You need the tools that `.ci/run` checks for (ngspice 45, Icarus Verilog, Magic, Netgen, KLayout
+with its Python module, the sky130A PDK under `PDK_ROOT`) and `signoff`, the project's sign-off
+tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+every failure is on the pending list.
 
 Convert one mid-scale pixel level at typical and print its code:
 
     make column
 
-It takes about a minute and prints a line with the code, the held differential (held_mv), the
+It takes a few minutes and prints a line with the code, the held differential (held_mv), the
 code error in LSB and the trim code that the search found, then the rows that the run judges.
 `make column LEVEL=0.1` converts another level.
 
@@ -98,18 +108,23 @@ Run the tests:
 
     make test
 
-`.ci/run` installs what it uses, builds the trim search, runs the tests, runs `signoff run` on
-each configuration in `signoff/` and prints `signoff/pending`. A whole run took 17 min 39 s on
-eight cores, as `.ci/run` measured it at commit 8d132ab, against the 30 minutes allowed.
+`make` builds the trim search and draws the comparator and trim array into `build/layout/`
+(`make plot` redraws `doc/layout.png`). Records too long for CI are make targets that write
+their figures, failures too, into a note in `doc/notes/`: `make mismatch_codes`, `make
+dark_conversion`, `make decision_mismatch` and `make crossings` (`CORNERS`, `SAMPLES` and `JOBS`
+narrow or widen a run).
+
+@CI_TIME@
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file (pixel, column_sink, cds, comparator, trim, sr_latch) and huacol.spice, the hierarchy |
-| benches/ | ngspice decks and the command benches' scripts |
+| benches/ | ngspice decks, the command benches' scripts and the configurations of the make targets |
+| layout/ | The klayout.db script that draws the comparator and trim array, and its plot |
 | rtl/ | The trim search in SystemVerilog |
 | measure/ | Measurement code used by the benches |
-| signoff/ | huacol.toml, the locked limits, and the pending list |
-| tests/ | pytest tests, planted faults in tests/faults/ |
-| doc/ | Design review and design notes |
+| signoff/ | huacol.toml (the macro), comparator.toml (the drawn core), the locked limits, and the pending list |
+| tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | Design review, design notes and the layout plot |
