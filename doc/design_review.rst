@@ -278,8 +278,9 @@ extracted comparator and trim array.
      - Each comparator output now drives one inverter into a NAND latch, the bench samples at
        VCM as a row does, and keeper devices bias the pair sources in reset (see the note on the
        memory of the last decision).
-     - Own row decision_memory (at most 0.2 mV, decision bench, every corner): 0.029, 0.000 and
-       0.029 mV at tt, ss_cold and ff_hot on the schematic. The offset bench takes its trip
+     - Own row decision_memory (at most 0.2 mV, decision bench, every corner): 0.06, 0.32 and
+       0.03 mV at tt, ss_cold and ff_hot on the schematic, pending at ss_cold. W=16 ramp switches
+       brought ss_cold to 0.04 mV but moved the 90 % code at ff_hot by -1.8 LSB and were reverted. The offset bench takes its trip
        after priors one ramp step away (see the note on decisions before the offset bench's trip).
    * - L6
      - An early front-end deck was used by no configuration or target.

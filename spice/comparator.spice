@@ -20,9 +20,9 @@ XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=
 * cancels instead of adding to the offset of one pair only.
 * Near 0.9 V at ss_cold a standard NMOS has little gate drive left after body effect, so the NMOS
 * is lvt and each PMOS sits in its own well on the ramp pin, without body effect.
-XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ settles a 10 mV step on 0.6 pF to 0.1 mV within the 5 ns reset at ss_cold
+XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W=16 settled faster at ss_cold but moved the 90 % code at ff_hot by -1.8 LSB
 XSRPP ramp_p clkd RAMPP RAMPP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the upper ramp levels
-XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the RAMPP switch
+XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the RAMPP switch
 XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Take back the switches' channel charge
@@ -30,9 +30,9 @@ XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 * Dummies that turn on as the switches open take most of it back. The switch opens fast against
 * the 0.5 pF hold, so most of its charge lands there, and the NMOS dummies are full size rather
 * than half, as whole-column runs at 90 percent of full scale showed.
-XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDRPN ramp_p clkd ramp_p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDRPP ramp_p clke ramp_p RAMPP sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDRNN ramp_n clkd ramp_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDRNP ramp_n clke ramp_n RAMPN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Hold the ramp

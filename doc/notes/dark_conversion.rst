@@ -13,7 +13,7 @@ the two samples. See the note on the dark pedestal for its cause and what you mu
 Run
 ---
 
-The command ``signoff sim -j 1 benches/dark_conversion.toml column`` finished at 2026-12-25 17:59 UTC on the schematic netlists and exited with status 0. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
+The command ``signoff sim -j 2 benches/dark_conversion.toml column`` finished at 2026-12-25 19:51 UTC on the schematic netlists and exited with status 0. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
 
 Figures
 -------
@@ -35,15 +35,15 @@ Figures
      - 13
      - 49.93
      - 59.87
-     - 0.2182
+     - 0.2183
      - 32
    * - column
      - ff_hot_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.04943
+     - 0.04939
      - 69.1
-     - -0.01265
+     - -0.01264
      - 32
    * - column
      - ss_cold_level_0.0_zero_input_0
@@ -51,15 +51,15 @@ Figures
      - 6
      - 23.06
      - 28.1
-     - 0.09757
+     - 0.09735
      - 32
    * - column
      - ss_cold_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.02026
+     - 0.02085
      - 37.46
-     - -0.005187
+     - -0.005337
      - 32
    * - column
      - tt_level_0.0_zero_input_0

@@ -71,7 +71,13 @@ The causes were these:
   mV between the histories on source_b at ss_cold) and moved the held INN by 0.15 mV. A mirror
   device of 2 uA from TBIAS now keeps each source at a set level in reset.
 
-With every fix the decision bench also gives a decision time of 1.54 ns at tt, 2.40 ns at
+The W=16 ramp switches were then returned to W=8, because they moved the 90 % code at ff_hot to
+-1.77 LSB (see the note on the ramp switch). With W=8 the memory is 0.06 mV at tt, 0.32 mV at
+ss_cold and 0.03 mV at ff_hot (decision bench, schematic, no mismatch), so the row
+decision_memory is missed at ss_cold. Note that in a row every ramp step is the same 3.9 mV, so
+the settling lag that the bench's 10.6 mV prior step shows is a fixed ramp offset there.
+
+Before that change the decision bench gave a decision time of 1.54 ns at tt, 2.40 ns at
 ss_cold and 1.20 ns at ff_hot, and a tail saturation margin of 92 mV at ss_cold, read from
 replica tails outside the macro.
 

@@ -61,7 +61,9 @@ held differential, from whole-column schematic runs at level 0.9 with the ramp r
      - -0.92
      -
 
-The NMOS switches and their dummies were later widened to W=16, because the W=8 switch still
-left the held ramp 0.36 mV short of a 10.6 mV step at ss_cold, which the decision bench read as
-memory of the last decision (see the note on that memory). The code errors of the present switch
-at 10, 50 and 90 % of full scale are in the README.
+The NMOS switches and their dummies were widened to W=16 for a while, because the W=8 switch
+still left the held ramp 0.36 mV short of a 10.6 mV step at ss_cold, which the decision bench
+read as memory of the last decision (see the note on that memory). W=16 moved the 90 % code at
+ff_hot to -1.77 LSB, against +0.22 LSB with W=8 (column bench, ff_hot, level 0.9, schematic), so
+the switches and dummies are W=8 again. The code errors at 10, 50 and 90 % of full scale are in
+the README.
