@@ -53,41 +53,51 @@ the schematics of every block.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with junction areas and
-estimated wire loads, and none from the model, which is not built yet. All of them were printed
-by one run, the CI's `signoff run signoff/huacol.toml` at commit 8d132ab, and each is the worst
-over the corners, levels and mismatch seeds that its row names. The limits are the
-specification's, except the three own rows. Rows that are not met stand in `signoff/pending`
+Every figure below was printed by one run, `.ci/run` on a clean clone of commit 771ff30, and each
+is the worst over the corners, levels and mismatch seeds that its row names. The rows of the macro
+(signoff/huacol.toml) simulate the schematics of every block, with junction areas and estimated
+wire loads. core_decision_time comes from the extracted comparator and trim array in their own
+configuration (signoff/comparator.toml), where both cells also pass DRC, LVS and extraction and
+the planted layout fault is caught. None comes from the model, which is not built yet. The limits
+are the specification's, except the own rows. Rows that are not met stand in `signoff/pending`
 with their reason, and so do the parts not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | model_agreement | at most 1 codes | none | - | not built yet, pending |
-| codes | at least -1, at most 1 LSB | 0.653 LSB | tt level=0.1 | met on the schematic |
-| conversion | at least -1, at most 1 LSB | 0.492 LSB | ff_hot level=0.5 | met on the schematic |
-| conversion_typical | at least -1, at most 1 LSB | 0.217 LSB | tt level=0.5 | met on the schematic |
-| power | at most 130 uW | 106 uW | tt level=0.5 | met on the schematic |
-| drift | at most 3 mV | 2.06 mV | ss_cold sample 1 | met on the schematic |
-| offset_after_trim | at most 1 mV | 2.15 mV | tt sample 1 | missed on the schematic, pending |
-| pair_sigma | at most 8 mV | 5.89 mV | tt pair=5, sigma of 10 samples | met on the schematic |
-| trim_span_down | at least 24 mV | 26.3 mV | ss_cold | met on the schematic |
-| trim_span_up | at least 24 mV | 25 mV | ss_cold | met on the schematic |
-| decision_time | at most 3.5 ns | 2.41 ns | ss_cold | met on the schematic |
-| read_noise | at most 0.8 mV rms | 0.87 mV rms | ff_hot | missed on the schematic, pending |
+| codes | at least -1, at most 1 LSB | 0.809 LSB | ff_hot level=0.5 | met (schematic) |
+| conversion | at least -1, at most 1 LSB | 0.809 LSB | ff_hot level=0.5 | met (schematic) |
+| conversion_typical | at least -1, at most 1 LSB | 0.226 LSB | tt level=0.5 | met (schematic) |
+| power | at most 130 uW | 121 uW | tt level=0.5 | met (schematic) |
+| drift | at most 3 mV | 1.75 mV | ff_hot sample 3 | met (schematic) |
+| offset_after_trim | at most 1 mV | 1.21 mV | tt sample 8 | missed (schematic), pending |
+| pair_sigma | at most 8 mV | 6.05 mV | tt pair=5, sigma of 10 samples | met (schematic) |
+| trim_span_down | at least 24 mV | 30 mV | ss_cold | met (schematic) |
+| trim_span_up | at least 24 mV | 27.1 mV | ss_cold | met (schematic) |
+| decision_time | at most 3.5 ns | 2.38 ns | ss_cold | met (schematic) |
+| read_noise | at most 0.8 mV rms | 0.821 mV rms | ff_hot | missed (schematic), pending |
 | sar_bench | at most 0 failures | none | - | not built yet, pending |
 | sar_reset | at most 0 outputs | none | - | not built yet, pending |
 | sar_route | at most 0 violations | none | - | not built yet, pending |
 | sar_slack_slow | at least 0 ns | none | - | not built yet, pending |
 | sar_slack_fast | at least 0 ns | none | - | not built yet, pending |
-| comparator_noise | at most 0.45 mV rms | 0.815 mV rms | ff_hot | missed on the schematic (stretch) |
-| offset_after_trim_stretch | at most 0.5 mV | 2.15 mV | tt sample 1 | missed on the schematic (stretch) |
-| tail_change (own row) | at most 1 % | 0.0568 % | ss_cold | met on the schematic |
-| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | 0.425 LSB | ss_cold | met on the schematic |
-| trim_gap (own row) | at most 0.5 LSB | 0 LSB | tt | met on the schematic |
+| tail_change (own row) | at most 1 % | 0.0298 % | tt | met (schematic) |
+| decision_memory (own row) | at most 0.2 mV | 0.322 mV | ss_cold | missed (schematic), pending |
+| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | -4.4 LSB | ss_cold sample 10 | missed (schematic), pending |
+| trim_gap (own row) | at most 0.5 LSB | 9.77 LSB | tt sample 3 | missed (schematic), pending |
+| trim_carry_step (own row) | at least 0.5, at most 1.5 LSB | -23.5 LSB | ss_cold sample 10 | missed (schematic), pending |
+| trim_margin (own row) | at least 0 mV | -187 mV | ss_cold sample 10 | missed (schematic), pending |
+| comparator_noise (stretch) | at most 0.45 mV rms | 0.762 mV rms | ff_hot | missed (schematic), gates nothing |
+| offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.21 mV | tt sample 8 | missed (schematic), gates nothing |
+| core_decision_time | at most 3.5 ns | 3.7 ns | ss_cold | missed (extracted), pending |
 
-The noise figures are .noise estimates of a clocked circuit, because ngspice has no periodic
-noise analysis. The design notes in `doc/notes/` give the failures met on the way, and
-`doc/design_review.rst` the review findings and the run that covers each.
+The drawn wiring is much heavier than the schematic's estimates (about 120 fF on each of D1 and
+D2 and 17 fF on each output, against 12 and 4 fF), so the extracted core misses the decision time
+at ss_cold and, run inside the macro, also the trim spans and the conversion (see
+`doc/notes/layout.rst` and the pending item extracted_rows). The noise figures are .noise
+estimates of a clocked circuit, because ngspice has no periodic noise analysis. The design notes
+in `doc/notes/` give the failures met on the way, and `doc/design_review.rst` the review findings
+and the run that covers each.
 
 ## Running it
 
@@ -114,7 +124,11 @@ their figures, failures too, into a note in `doc/notes/`: `make mismatch_codes`,
 dark_conversion`, `make decision_mismatch` and `make crossings` (`CORNERS`, `SAMPLES` and `JOBS`
 narrow or widen a run).
 
-@CI_TIME@
+`.ci/run` installs what it uses, builds the trim search and the layout, runs the tests, runs
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole run took
+33 min 24 s on eight cores, as `.ci/run` measured it at commit 771ff30, which is over the
+30 minutes aimed at. The trim bench takes most of the excess, because its own rows run it on ten
+mismatch seeds at every corner (33 runs of about 3 minutes each).
 
 ## Layout of the repository
 
