@@ -83,34 +83,105 @@ option noinit
 save clk dout vdd18 xdut.xcomp.tail_a xdut.xcomp.tail_b
 + @m.xreplica_a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica_b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
+* Find the trip point
+* Each level is tried after six priors 10 mV above it. The trip found sets the priors of both
+* histories below, so that they stay 10 mV from it when mismatch or wiring moves it from VCM.
+echo "decision: finding the trip with priors 10 mV above each level"
+let window_low = 0.836
+let window_high = 0.964
+let low = window_low
+let high = window_high
+let step = 0
+while step < 7
+  let middle = (low + high) / 2
+  let above = middle + 10m
+  alterparam prior = $&above
+  alterparam level = $&middle
+  reset
+  tran 20p 166n 0 0.5n
+  let final = v(dout)[length(v(dout)) - 1]
+  let half = v(vdd18)[0] / 2
+  if final gt half
+    set decided = 1
+  else
+    set decided = 0
+  end
+  destroy all
+  if $decided > 0
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+if low le window_low + 1e-4 or high ge window_high - 1e-4
+  echo "decision: error, the trip lies outside VCM plus and minus 64 mV"
+  quit 1
+end
+let center = (low + high) / 2
+let center_mv = (center - 0.9) * 1e3
+echo "decision: trip near $&center_mv mV from VCM"
+
 * Time both polarities
 * Each polarity has its own history: six low decisions before a rising DOUT, six high ones
-* before a falling DOUT. Its trip level is bisected for the timed clock after that history.
+* before a falling DOUT, 10 mV from the trip found above. Its trip level is bisected for the
+* timed clock after that history.
 let polarity = 0
 while polarity < 2
   if polarity eq 0
     echo "decision: bisecting the trip after six low decisions"
-    alterparam prior = 0.91
+    let prior_level = center + 10m
   else
     echo "decision: bisecting the trip after six high decisions"
-    alterparam prior = 0.89
+    let prior_level = center - 10m
   end
-  let low = 0.87
-  let high = 0.93
+  alterparam prior = $&prior_level
+  let window_low = center - 2m
+  let window_high = center + 2m
+  let low = window_low
+  let high = window_high
   let step = 0
-  while step < 12
+  while step < 8
     let middle = (low + high) / 2
     alterparam level = $&middle
     reset
+
+    * Tighten the tolerance
+    * A reset restores the configuration's reltol=1e-4, at which the trip after six low
+    * decisions moved by 0.1 mV with the bisection's grid (decision bench, ss_cold, schematic,
+    * no mismatch). At 1e-5 two grids agree within one 16 uV step.
+    option reltol=1e-5
     tran 20p 166n 0 0.5n
+    let full = v(vdd18)[0]
+    let half = full / 2
     let final = v(dout)[length(v(dout)) - 1]
-    let half = v(vdd18)[0] / 2
     if final gt half
       set decided = 1
     else
       set decided = 0
     end
+
+    * Check that all six priors went one way
+    * DOUT must keep one level from the first prior's result to the timed edge. It is read from
+    * the waveform, because a failed measure would keep an old value.
+    let held = (time ge 109e-9) * (time le 159e-9)
+    if polarity eq 0
+      let prior_extreme = vecmax(v(dout) * held)
+      let priors_ok = prior_extreme lt 0.2 * full
+    else
+      let prior_extreme = vecmin(v(dout) * held + full * (1 - held))
+      let priors_ok = prior_extreme gt 0.8 * full
+    end
+    if priors_ok
+      set priors_valid = 1
+    else
+      set priors_valid = 0
+    end
     destroy all
+    if $priors_valid eq 0
+      echo "decision: error, a prior did not decide its own way"
+      quit 1
+    end
     if $decided > 0
       let low = middle
     else
@@ -118,8 +189,8 @@ while polarity < 2
     end
     let step = step + 1
   end
-  if low le 0.87 + 1e-4 or high ge 0.93 - 1e-4
-    echo "decision: error, the trip lies outside the bisection window"
+  if low le window_low + 1e-6 or high ge window_high - 1e-6
+    echo "decision: error, the trip lies more than 2 mV from the one found first"
     quit 1
   end
   let trip = (low + high) / 2
@@ -139,6 +210,7 @@ while polarity < 2
   end
   alterparam level = $&overdriven
   reset
+  option reltol=1e-5
   tran 10p 166n 0 0.2n
   let half = v(vdd18)[0] / 2
   let delay = -1

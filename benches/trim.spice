@@ -89,8 +89,8 @@ cwdout dout 0 10f $ estimate
 * the outputs split. Each copy draws its own mismatch, so over the samples it stands for one
 * device of its kind.
 vsplit split 0 0
-xswitch_n split vdd split 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS half of a gate
-xswitch_p split 0 split vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of a gate
+xswitch_n split vdd split 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS half of a gate
+xswitch_p split 0 split vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of a gate
 xmember 0 split 0 0 sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ unit member in accumulation
 
 .control
@@ -264,13 +264,13 @@ end
 * member counts as steady above the level where its capacitance first reaches 90% of its value
 * at the split.
 let sweep_step = split_level / 100
-save @m.xswitch_n.msky130_fd_pr__nfet_01v8[vth] @m.xswitch_p.msky130_fd_pr__pfet_01v8[vth]
+save @m.xswitch_n.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xswitch_p.msky130_fd_pr__pfet_01v8_lvt[vth]
 save @m.xmember.msky130_fd_pr__pfet_01v8[cgg] v(split)
 dc vsplit 0 $&split_level $&sweep_step
 let sweep = v(split)
 let last = length(sweep) - 1
-let n_margin = full - sweep - @m.xswitch_n.msky130_fd_pr__nfet_01v8[vth]
-let p_margin = sweep - abs(@m.xswitch_p.msky130_fd_pr__pfet_01v8[vth])
+let n_margin = full - sweep - @m.xswitch_n.msky130_fd_pr__nfet_01v8_lvt[vth]
+let p_margin = sweep - abs(@m.xswitch_p.msky130_fd_pr__pfet_01v8_lvt[vth])
 let gate = (n_margin + p_margin + abs(n_margin - p_margin)) / 2
 let gate_worst = gate[0]
 let gate_worst_level = 0

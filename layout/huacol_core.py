@@ -16,7 +16,7 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
-    "met2_label": (69, 5), "met2_pin": (69, 16),
+    "met1_label": (68, 5), "met1_pin": (68, 16), "met2_label": (69, 5), "met2_pin": (69, 16),
 }
 
 # Drawing constants (um)
@@ -38,7 +38,7 @@ TYPE_GAP = 0.30
 ROW_FOOT = 0.50
 ROW_HEAD = 0.40
 TRACK_PITCH = 0.46
-TRACK_WIDTH = 0.30
+TRACK_WIDTH = 0.14
 CHANNEL_MARGIN = 0.35
 SPINE_PITCH = 0.80
 SPINE_WIDTH = 0.40
@@ -76,21 +76,11 @@ def read_subckt(path):
             model = nets.pop()
             devices.append({"name": words[0], "model": model, "nets": nets,
                             "w": float(params.get("w", 0)), "l": float(params.get("l", 0))})
-        elif head.startswith("c") and line.split()[0].upper().startswith("CW"):
-            continue
         else:
             sys.exit(f"layout: cannot draw the line '{line}' of {path}")
     if name is None:
         sys.exit(f"layout: no subcircuit in {path}")
     return name, ports, devices
-
-
-def write_lvs_copy(path, target):
-    """Copy a schematic without its wire-estimate capacitors, which a drawn cell replaces."""
-    with open(path) as handle:
-        kept = [line for line in handle if not re.match(r"^\s*CW", line, re.I)]
-    with open(target, "w") as handle:
-        handle.writelines(kept)
 
 
 # Shapes
@@ -100,17 +90,21 @@ class Cell:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.index = {key: layout.layer(*value) for key, value in LAYERS.items()}
-        self.mirror = None
-
-    def mx(self, x):
-        return x if self.mirror is None else self.mirror - x
 
     def box(self, layer, x0, y0, x1, y1):
         scale = 1 / self.layout.dbu
-        x0, x1 = self.mx(x0), self.mx(x1)
         box = db.Box(round(snap(min(x0, x1)) * scale), round(snap(min(y0, y1)) * scale),
                      round(snap(max(x0, x1)) * scale), round(snap(max(y0, y1)) * scale))
         self.cell.shapes(self.index[layer]).insert(box)
+
+    def clear(self, layer, x0, y0, x1, y1):
+        """Erase the shapes of a layer that lie wholly inside a box."""
+        scale = 1 / self.layout.dbu
+        area = db.Box(round(x0 * scale), round(y0 * scale), round(x1 * scale), round(y1 * scale))
+        shapes = self.cell.shapes(self.index[layer])
+        for shape in [shape for shape in shapes.each() if area.contains(shape.bbox().p1)
+                      and area.contains(shape.bbox().p2)]:
+            shapes.erase(shape)
 
     def label(self, layer, x, y, text):
         scale = 1 / self.layout.dbu
@@ -127,8 +121,8 @@ def contact_column(pitch, low, high, size=CONTACT):
 
 
 class Pin:
-    def __init__(self, net, x, top, layer="met1"):
-        self.net, self.x, self.top, self.layer = net, x, top, layer
+    def __init__(self, net, x, top, layer="met1", low=None):
+        self.net, self.x, self.top, self.layer, self.low = net, x, top, layer, low
 
 
 def stripe(cell, x, y0, y1, pins, net):
@@ -146,7 +140,7 @@ def stripe(cell, x, y0, y1, pins, net):
     mcons = contact_column(MCON_PITCH, max(li_low, li_high - 0.45), li_high)
     for yc in mcons:
         cell.box("mcon", x - CONTACT / 2, yc - CONTACT / 2, x + CONTACT / 2, yc + CONTACT / 2)
-    pins.append(Pin(net, cell.mx(x), mcons[0] - CONTACT / 2 - 0.06))
+    pins.append(Pin(net, x, mcons[0] - CONTACT / 2 - 0.06, low=li_low))
 
 
 def finger_plan(width, fingers):
@@ -169,11 +163,8 @@ def sd_centres(x, fingers, length):
     return centres
 
 
-def draw_mos(cell, device, share, fingers, x, y, pins, dummy_net=None, tap=True, mirror=False):
-    """Draw a MOS, diffusion's lower left corner at (x, y), with a body tap on its right.
-
-    A mirrored device keeps the same footprint with its gate contact and tap on the other side.
-    """
+def draw_mos(cell, device, share, fingers, x, y, pins, dummy_net=None, tap=True):
+    """Draw a MOS, diffusion's lower left corner at (x, y), with a body tap on its right."""
     drain, gate, source, body = device["nets"]
     if dummy_net:
         drain = gate = source = body = dummy_net
@@ -183,16 +174,11 @@ def draw_mos(cell, device, share, fingers, x, y, pins, dummy_net=None, tap=True,
     fingers, finger = finger_plan(device["w"] * share, fingers)
     width = 2 * END_SD + fingers * length + (fingers - 1) * INNER_SD
     top = y + finger
-    right = x + width + (TAP_GAP + TAP_WIDTH + 0.2 if tap else 0.2)
-    if mirror:
-        cell.mirror = (x - GATE_LEFT) + right
 
-    # Diffusion and implants, which a ghost leaves out
-    ghost = device.get("ghost", False)
-    if not ghost:
-        cell.box("diff", x, y, x + width, top)
-        cell.box("psdm" if is_p else "nsdm", x - 0.2, y - 0.2, x + width + 0.2, top + 0.2)
-    if "lvt" in model and not ghost:
+    # Diffusion and implants
+    cell.box("diff", x, y, x + width, top)
+    cell.box("psdm" if is_p else "nsdm", x - 0.2, y - 0.2, x + width + 0.2, top + 0.2)
+    if "lvt" in model:
         cell.box("lvtn", x - 0.2, y - 0.25, x + width + 0.2, top + 0.25)
 
     # Gates and their bar
@@ -212,14 +198,13 @@ def draw_mos(cell, device, share, fingers, x, y, pins, dummy_net=None, tap=True,
     cell.box("li", contact_x - half - 0.08, contact_y - half - 0.08,
              contact_x + half + 0.08, contact_y + half + 0.08)
     cell.box("mcon", contact_x - half, contact_y - half, contact_x + half, contact_y + half)
-    pins.append(Pin(gate, cell.mx(contact_x), contact_y - half - 0.06))
+    pins.append(Pin(gate, contact_x, contact_y - half - 0.06, low=contact_y - half - 0.08))
 
     # Source and drain stripes, source first
-    for index, centre in enumerate(sd_centres(x, fingers, length) if not ghost else []):
+    for index, centre in enumerate(sd_centres(x, fingers, length)):
         stripe(cell, centre, y, top, pins, source if index % 2 == 0 else drain)
 
     if not tap:
-        cell.mirror = None
         return {"left": x - GATE_LEFT, "right": x + width + 0.2, "top": bar_high}
 
     # Body tap
@@ -229,7 +214,6 @@ def draw_mos(cell, device, share, fingers, x, y, pins, dummy_net=None, tap=True,
     cell.box("nsdm" if is_p else "psdm", x + width + 0.2, y - 0.2,
              tap_x + TAP_WIDTH + 0.2, tap_top + 0.2)
     stripe(cell, tap_x + TAP_WIDTH / 2, y, tap_top, pins, body)
-    cell.mirror = None
     return {"left": x - GATE_LEFT, "right": tap_x + TAP_WIDTH + 0.2, "top": max(bar_high, tap_top)}
 
 
@@ -264,27 +248,35 @@ def draw_mim(cell, device, x, y, pins):
 # Placement
 
 def expand(rows, devices):
-    """Resolve placement items to (device, share, dummy net, well tag, mirrored), and check
+    """Resolve placement items to (device, share, dummy net, well tag), and check
     that every device of the netlist is drawn exactly once."""
     by_name = {device["name"]: device for device in devices}
     drawn = {name: 0.0 for name in by_name}
     resolved = []
     for row in rows:
+        if row["kind"] == "latch":
+            for device in row["devices"].values():
+                drawn[device["name"]] += 1.0
+            resolved.append(row)
+            continue
+        if row["kind"] == "tiles":
+            for group in row["groups"]:
+                devices_drawn = list(group["switch"].values()) + [group["left_member"]]
+                devices_drawn += [group["right_member"]] if group["right_member"] else []
+                for device in devices_drawn:
+                    drawn[device["name"]] += 1.0
+            resolved.append(row)
+            continue
         items = []
         for item in row["items"]:
             if item == "|":
                 items.append(WELL_GAP)
                 continue
             well = None
-            mirror = item.endswith("~")
-            item = item.rstrip("~")
             if "@" in item:
                 item, well = item.split("@")
             dummy = item.startswith("dummy:")
-            ghost = item.startswith("ghost:")
-            name = item[6:] if dummy or ghost else item
-            if ghost:
-                name, node = name.split("=")
+            name = item[6:] if dummy else item
             share = 1.0
             if "/" in name:
                 name, parts = name.split("/")
@@ -293,12 +285,9 @@ def expand(rows, devices):
                 print(f"layout: {name} is in the placement but not in the netlist, skipped")
                 continue
             device = by_name[name]
-            if ghost:
-                drain, gate, source, body = device["nets"]
-                device = dict(device, nets=[drain, node, source, body], ghost=True)
-            elif not dummy:
+            if not dummy:
                 drawn[name] += share
-            items.append((device, share, device["nets"][3] if dummy else None, well, mirror))
+            items.append((device, share, device["nets"][3] if dummy else None, well))
         resolved.append(dict(row, items=items))
 
     # Append what the table does not place to the last row of its kind
@@ -312,7 +301,7 @@ def expand(rows, devices):
             kind = "p" if "pfet" in device["model"] else "n"
             row = [row for row in resolved if row["kind"] == kind][-1]
             print(f"layout: {name} has no place in the table, appended to a {kind} row")
-            row["items"] += [WELL_GAP, (device, 1.0, None, None, False)]
+            row["items"] += [WELL_GAP, (device, 1.0, None, None)]
     return resolved
 
 
@@ -331,14 +320,13 @@ def draw_row(cell, row, number, y, wells):
         if isinstance(item, float):
             plans.append(None)
             continue
-        device, share, dummy_net, tag, mirror = item
+        device, share, dummy_net, tag = item
         fingers = max(1, math.ceil(device["w"] * share / row["finger"] - 1e-9))
         count, finger = finger_plan(device["w"] * share, fingers)
         width = 2 * END_SD + count * device["l"] + (count - 1) * INNER_SD
         is_p = "pfet" in device["model"]
         key = (tag or dummy_net or device["nets"][3]) if is_p else "n"
-        plans.append({"fingers": fingers, "finger": finger, "width": width, "key": key,
-                      "mirror": mirror})
+        plans.append({"fingers": fingers, "finger": finger, "width": width, "key": key})
     ceiling = max(plan["finger"] for plan in plans if plan)
     keys = [plan["key"] if plan else None for plan in plans] + [None]
 
@@ -349,7 +337,7 @@ def draw_row(cell, row, number, y, wells):
             previous = None
             group += 1
             continue
-        device, share, dummy_net, tag, mirror = item
+        device, share, dummy_net, tag = item
         plan = plans[position]
         body = dummy_net or device["nets"][3]
         well = tag or (f"{number}:{group}:{body}" if "pfet" in device["model"] else None)
@@ -361,11 +349,6 @@ def draw_row(cell, row, number, y, wells):
         elif previous != well and position > 0:
             x += TYPE_GAP
 
-        # Part two gate ends or two taps that face each other, where the orientation changes
-        before = plans[position - 1] if position > 0 else None
-        if before and before["mirror"] != mirror:
-            x += 0.45 if before["mirror"] else 0.25
-
         # Tap the last device of a run, and any device after which the next would end
         # more than 12 um from the last tap, which keeps every diffusion within LU.2 and LU.3
         if position == 0 or keys[position - 1] != keys[position]:
@@ -373,14 +356,8 @@ def draw_row(cell, row, number, y, wells):
         following = plans[position + 1] if position + 1 < len(plans) else None
         reach = x + plan["width"] + 2.5 + (following["width"] if following else 0)
         tap = keys[position + 1] != keys[position] or reach - last_tap > 12.0
-
-        # Tap a mirrored device where its run starts instead, so a mirrored group matches its original
-        if mirror:
-            tap = before is None or keys[position - 1] != keys[position] or not before["mirror"]
-        elif following and following["mirror"] and keys[position + 1] == keys[position]:
-            tap = True
         bottom = base + ceiling - plan["finger"]
-        shape = draw_mos(cell, device, share, plan["fingers"], x, bottom, pins, dummy_net, tap, mirror)
+        shape = draw_mos(cell, device, share, plan["fingers"], x, bottom, pins, dummy_net, tap)
         if tap:
             last_tap = shape["right"]
         if well:
@@ -392,10 +369,35 @@ def draw_row(cell, row, number, y, wells):
         previous = well
         row_top = max(row_top, shape["top"])
         x = shape["right"] + DEVICE_GAP + GATE_LEFT
+
+    # Join a rail net's stripes by li1 below the row and send one of them to the channel, so
+    # that their many stripes do not cross the tracks above
+    for net in row.get("rail", ()):
+        joined = sorted((pin for pin in pins if pin.net == net), key=lambda pin: pin.x)
+        if len(joined) < 2:
+            continue
+        rail_y = base - 0.32
+        cell.box("li", joined[0].x - CONTACT / 2, rail_y - CONTACT / 2,
+                 joined[-1].x + CONTACT / 2, rail_y + CONTACT / 2)
+        for pin in joined:
+            cell.box("li", pin.x - CONTACT / 2, rail_y, pin.x + CONTACT / 2, pin.low + 0.01)
+        kept = joined[len(joined) // 2]
+        for pin in joined:
+            if pin is not kept:
+                cell.clear("mcon", pin.x - 0.1, pin.top, pin.x + 0.1, pin.top + 0.7)
+        pins = [pin for pin in pins if pin.net != net or pin is kept]
     return pins, row_top, x
 
 
-def place_spines(channel_pins, twins, legs, middles):
+def draw_any(cell, row, number, y, wells):
+    if row["kind"] == "tiles":
+        return draw_switch_array(cell, row, y)
+    if row["kind"] == "latch":
+        return draw_latch(cell, row, y)
+    return draw_row(cell, row, number, y, wells) + ([],)
+
+
+def place_spines(channel_pins, twins, legs):
     """Give each net found in more than one channel a met3 spine near the middle of its pins."""
     found = {}
     for index, pins in enumerate(channel_pins):
@@ -414,7 +416,7 @@ def place_spines(channel_pins, twins, legs, middles):
         xs = sorted(pin.x for pins in channel_pins for pin in pins if pin.net in nets)
         return snap(xs[len(xs) // 2])
 
-    # Set the spines of a twin pair side by side, with nothing between them but their middle net
+    # Set the spines of a twin pair side by side
     for first, second in twins:
         if len(found.get(first, ())) < 2 or len(found.get(second, ())) < 2:
             continue
@@ -424,9 +426,6 @@ def place_spines(channel_pins, twins, legs, middles):
             if free(x, 4 * SPINE_PITCH) and free(x - SPINE_PITCH) and free(x + SPINE_PITCH):
                 spine_x[first], spine_x[second] = x - SPINE_PITCH, x + SPINE_PITCH
                 blocked.append(x)
-                between = middles.get((first, second))
-                if between and len(found.get(between, ())) > 1 and between not in spine_x:
-                    spine_x[between] = x
                 break
         else:
             sys.exit(f"layout: no room for the spines of {first} and {second}")
@@ -444,7 +443,7 @@ def place_spines(channel_pins, twins, legs, middles):
     return spine_x
 
 
-def pack_tracks(pins, twins, spine_x, mates=(), flip=False, middles=None):
+def pack_tracks(pins, twins, spine_x, flip=False):
     """Assign each net of a channel one met2 segment, nets that do not overlap sharing a track."""
     nets = {pin.net for pin in pins}
     spans = {}
@@ -457,45 +456,7 @@ def pack_tracks(pins, twins, spine_x, mates=(), flip=False, middles=None):
         return all(spans[net][0] > spans[other][1] + 0.4 or spans[net][1] < spans[other][0] - 0.4
                    for other in row)
 
-    # Keep both members of a mirrored pair on one track at the bottom, so that they have the
-    # same neighbours and short stripes
-    rows = []
-    placed = set()
-    for first, second in mates:
-        if first not in nets or second not in nets:
-            continue
-        for row in rows:
-            if fits(first, row) and fits(second, row + [first]):
-                row += [first, second]
-                break
-        else:
-            rows.append([first, second])
-        placed |= {first, second}
-
-    # Twin pairs next, with a free track on each side of each member. Their order alternates
-    # from channel to channel, so that what one member gains in one the other gains in the next.
-    pairs = [pair for pair in twins if pair[0] in nets and pair[1] in nets]
-    for first, second in pairs:
-        union = [min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1])]
-        spans[first] = spans[second] = union
-    placed |= {net for pair in pairs for net in pair}
-    for first, second in pairs:
-        if flip:
-            first, second = second, first
-
-        # Run a net that kicks both members, such as their reset clock, exactly between them
-        middle = (middles or {}).get((first, second)) or (middles or {}).get((second, first))
-        if middle in nets and middle not in placed:
-            placed.add(middle)
-            rows += [[], [first], [], [middle], [], [second], []]
-        else:
-            rows += [[], [first], [], [], [second], []]
-
-    # Pack the rest by left edge, nets fed from below first and met3 legs from above last
-    below = [net for net in nets - placed if any(p.net == net and p.layer == "met1" for p in pins)]
-    above = sorted(nets - placed - set(below))
-    for group in (below, above):
-        start = len(rows)
+    def pack(group, rows, start):
         for net in sorted(group, key=lambda n: (spans[n][0], n)):
             for row in rows[start:]:
                 if fits(net, row):
@@ -503,35 +464,62 @@ def pack_tracks(pins, twins, spine_x, mates=(), flip=False, middles=None):
                     break
             else:
                 rows.append([net])
+
+    # Nets with more stripes than any twin go lowest, so that their many stripes cross no twin
+    pairs = [pair for pair in twins if pair[0] in nets and pair[1] in nets]
+    counts = {net: sum(pin.net == net for pin in pins) for net in nets}
+    most = max([counts[net] for pair in pairs for net in pair] or [len(pins)])
+    rows = []
+    crowded = [net for net in nets if counts[net] > most and net not in {n for pair in pairs for n in pair}]
+    pack(crowded, rows, 0)
+
+    # Twin pairs next, with a free track on each side of each member. Their order alternates
+    # from channel to channel, so that what one member gains in one the other gains in the next.
+    for first, second in pairs:
+        union = [min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1])]
+        spans[first] = spans[second] = union
+    placed = {net for pair in pairs for net in pair} | set(crowded)
+    for first, second in pairs:
+        if flip:
+            first, second = second, first
+        rows += [[], [first], [], [], [second], []]
+
+    # Pack the rest by left edge, nets fed from below first and met3 legs from above last
+    below = [net for net in nets - placed if any(p.net == net and p.layer == "met1" for p in pins)]
+    above = sorted(nets - placed - set(below))
+    for group in (below, above):
+        pack(group, rows, len(rows))
     return rows, spans
 
 
-def build(layout, name, devices, rows, caps, ports, twins=(), mates=(), middles=None):
+def build(layout, name, devices, rows, caps, ports, twins=()):
     cell = Cell(layout, name)
     rows = expand(rows, devices)
     by_name = {device["name"]: device for device in devices}
 
     # Find every pin's place first on a scratch cell, since pins do not move with the row height
     scratch = Cell(db.Layout(), "scratch")
-    channel_pins = [draw_row(scratch, row, number, 0.0, {})[0] for number, row in enumerate(rows)]
+    channel_pins = [draw_any(scratch, row, number, 0.0, {})[0] for number, row in enumerate(rows)]
     legs = []
     x = 1.0
     for cap in caps:
         x = draw_mim(scratch, by_name[cap], x, 0.0, legs) + 3.0
     channel_pins[-1] += legs
-    spine_x = place_spines(channel_pins, twins, [leg.x for leg in legs], middles or {})
+    spine_x = place_spines(channel_pins, twins, [leg.x for leg in legs])
 
     # Draw the device rows, each with its channel above
     channels = []
+    labels = []
     wells = {}
     y = 0.0
     right_edge = 0.0
     for number, row in enumerate(rows):
-        pins, row_top, x = draw_row(cell, row, number, y, wells)
+        pins, row_top, x, found = draw_any(cell, row, number, y, wells)
+        labels += found
         right_edge = max(right_edge, x)
         if number == len(rows) - 1:
             pins += legs
-        tracks, spans = pack_tracks(pins, twins, spine_x, mates, number % 2 == 1, middles)
+        tracks, spans = pack_tracks(pins, twins, spine_x, number % 2 == 1)
         low = row_top + ROW_HEAD
         centres = [low + CHANNEL_MARGIN + TRACK_WIDTH / 2 + order * TRACK_PITCH
                    for order in range(len(tracks))]
@@ -575,9 +563,11 @@ def build(layout, name, devices, rows, caps, ports, twins=(), mates=(), middles=
                 if pin.layer == "met1":
                     cell.box("met1", pin.x - STRIPE / 2, pin.top, pin.x + STRIPE / 2, centre + 0.16)
                     cell.box("via1", pin.x - 0.075, centre - 0.075, pin.x + 0.075, centre + 0.075)
+                    cell.box("met2", pin.x - 0.16, centre - 0.13, pin.x + 0.16, centre + 0.13)
                 else:
                     cell.box("met3", pin.x - 0.2, centre - 0.2, pin.x + 0.2, pin.top + 0.01)
                     cell.box("via2", pin.x - 0.1, centre - 0.1, pin.x + 0.1, centre + 0.1)
+                    cell.box("met2", pin.x - 0.185, centre - 0.14, pin.x + 0.185, centre + 0.14)
 
     # Join the segments of a net with its spine, twins over the same height
     for net, x in spine_x.items():
@@ -586,9 +576,15 @@ def build(layout, name, devices, rows, caps, ports, twins=(), mates=(), middles=
         cell.box("met3", x - SPINE_WIDTH / 2, min(reach) - 0.2, x + SPINE_WIDTH / 2, max(reach) + 0.2)
         for yc in ys:
             cell.box("via2", x - 0.1, yc - 0.1, x + 0.1, yc + 0.1)
+            cell.box("met2", x - 0.185, yc - 0.14, x + 0.185, yc + 0.14)
 
-    # Label the ports on their first segment
+    # Label the ports on their first segment, or where the row that holds them put them
+    for net, x, yc in labels:
+        cell.label("met1_label", x, yc, net)
+        cell.box("met1_pin", x - 0.1, yc - 0.1, x + 0.1, yc + 0.1)
     for port in ports:
+        if any(net == port for net, x, yc in labels):
+            continue
         matches = [net for net in track_y if net.lower() == port.lower()]
         if not matches:
             sys.exit(f"layout: port {port} of {name} has no wire")
@@ -605,73 +601,518 @@ def build(layout, name, devices, rows, caps, ports, twins=(), mates=(), middles=
     return cell
 
 
+# Trim switch array
+
+STACK_GAP = 0.40
+TAP_COLUMN = 1.70
+TAP_EVERY = 3
+BUS_WIDTH = 0.14
+LINE_WIDTH = 0.23
+POLY_PAD = 0.135
+LI_PAD = 0.175
+BUS_REACH = 0.55
+BUS_GAP = 1.10
+BUS_STUB = 0.60
+
+
+def square(cell, layer, x, y, half_x, half_y=None):
+    half_y = half_x if half_y is None else half_y
+    cell.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def poly_contact(cell, x, y):
+    """Contact a poly pad up to metal 1 at (x, y)."""
+    square(cell, "poly", x, y, POLY_PAD, 0.165)
+    square(cell, "licon", x, y, CONTACT / 2)
+    square(cell, "li", x, y, CONTACT / 2, LI_PAD)
+    square(cell, "mcon", x, y, CONTACT / 2)
+    square(cell, "met1", x, y, 0.145, 0.115)
+
+
+def via_stack(cell, x, y):
+    """A via1 with the metal 1 and metal 2 landings it needs."""
+    square(cell, "met1", x, y, 0.16, 0.13)
+    square(cell, "via1", x, y, 0.075)
+    square(cell, "met2", x, y, 0.13, 0.16)
+
+
+def column(cell, x, diffusions, low, high):
+    """Contact every diffusion of a column and join them with one li1 stripe from low to high."""
+    for bottom, top in diffusions:
+        for yc in contact_column(LICON_PITCH, bottom + 0.06, top - 0.06):
+            square(cell, "licon", x, yc, CONTACT / 2)
+    cell.box("li", x - CONTACT / 2, low, x + CONTACT / 2, high)
+
+
+def switch_groups(devices):
+    """Read each transmission-gate group from its switch names, and check its connections
+    against the tile, which joins member, D node and gate in one fixed pattern."""
+    by_name = {device["name"]: device for device in devices}
+    groups = {}
+    for device in devices:
+        match = re.fullmatch(r"(XSW.*)([A-D])([NP])", device["name"])
+        if match:
+            groups.setdefault(match.group(1), {})[match.group(2) + match.group(3)] = device
+    members = {device["nets"][1]: device for device in devices
+               if not re.fullmatch(r"XSW.*[A-D][NP]", device["name"]) and device["nets"][0] == "VSS"
+               and device["nets"][2] == "VSS"}
+    result = []
+    for prefix, switch in groups.items():
+        if len(switch) != 8:
+            sys.exit(f"layout: group {prefix} has {len(switch)} switches, not 8")
+        left, bit, first = switch["AN"]["nets"][:3]
+        right = switch["CN"]["nets"][0]
+        bit_n = switch["AP"]["nets"][1]
+        second = switch["BN"]["nets"][2]
+        wanted = {"AN": (left, bit, first), "DN": (right, bit_n, first),
+                  "BN": (left, bit_n, second), "CN": (right, bit, second),
+                  "AP": (left, bit_n, first), "DP": (right, bit, first),
+                  "BP": (left, bit, second), "CP": (right, bit_n, second)}
+        for key, nets in wanted.items():
+            if tuple(switch[key]["nets"][:3]) != nets:
+                sys.exit(f"layout: {switch[key]['name']} does not fit the switch tile")
+        if left not in members:
+            sys.exit(f"layout: group {prefix} has no member on {left}")
+        result.append({"name": prefix, "switch": switch, "left": left, "right": right,
+                       "bit": bit, "bit_n": bit_n, "first": first, "second": second,
+                       "left_member": members[left], "right_member": members.get(right)})
+    for kind in "NP":
+        for key in ("w", "l", "model"):
+            if len({group["switch"][side + kind][key] for group in result for side in "ABCD"}) != 1:
+                sys.exit(f"layout: the switch tile needs one {key} for every {kind} switch")
+    return result
+
+
+def draw_switch_array(cell, row, y0):
+    """Draw the switch groups as one row of tiles above the D1 and D2 buses.
+
+    Each tile holds two stacks of two switches sharing their D diffusion, NMOS below and PMOS
+    above, with every column of the stack on one net. Return the pins for the channel above,
+    the top edge, the right edge and the labels of the buses."""
+    groups = row["groups"]
+    first = groups[0]["switch"]
+    length_n, length_p = first["AN"]["l"], first["AP"]["l"]
+    wide = max(length_n, length_p)
+    stack = 2 * END_SD + 2 * wide + INNER_SD
+    tile = 0.525 + 2 * stack + STACK_GAP + 0.535
+    width_n, width_p = first["AN"]["w"], first["AP"]["w"]
+    width_m = max(group["left_member"]["w"] for group in groups)
+    pins, labels = [], []
+
+    # Heights, from the buses up
+    n_low = y0 + 0.30 + BUS_REACH + BUS_GAP
+    n_high = n_low + width_n
+    bars = [n_high + 0.20 + index * 0.55 for index in range(4)]
+    p_low = bars[3] + 0.33 + 0.20
+    p_high = p_low + width_p
+    bus_first, bus_second = n_low - BUS_REACH - BUS_GAP, n_low - BUS_REACH
+    line_y = [bar + 0.165 for bar in bars]
+    join_left, join_right = p_high + 0.53, p_high + 1.08
+    well_p = (p_low - 0.18, max(p_high + 0.18, p_low + 0.84))
+    m_low = max(well_p[1] + 1.27 + 0.18, join_right + 0.40)
+    well_m_low = m_low - 0.18
+    m_high = m_low + width_m
+    rail = m_high + 0.45
+    pin_y = rail + 0.45
+    top = pin_y + 0.16
+
+    # Tiles and tap columns from the left
+    places, taps = [], []
+    x = 0.3
+    for index, group in enumerate(groups):
+        places.append(x)
+        x += tile
+        if index % TAP_EVERY == 1 and index < len(groups) - 1:
+            taps.append(x)
+            x += TAP_COLUMN
+    right = x
+
+    # Buses
+    for net, yc in ((groups[0]["first"], bus_first), (groups[0]["second"], bus_second)):
+        cell.box("met1", 0.3, yc - BUS_WIDTH / 2, right, yc + BUS_WIDTH / 2)
+        labels.append((net, 0.6, yc))
+
+    # Wells, a rail on VSS and the members' implant
+    cell.box("nwell", 0.0, well_p[0], right + 0.3, well_p[1])
+    cell.box("nwell", 0.0, well_m_low, right + 0.3, m_high + 0.18)
+    cell.box("li", 0.3, rail - CONTACT / 2, right, rail + CONTACT / 2)
+
+    # Runs of tiles on one bit, whose gate lines join
+    runs = []
+    for index, group in enumerate(groups):
+        if runs and runs[-1]["bit"] == group["bit"]:
+            runs[-1]["tiles"].append(index)
+        else:
+            runs.append({"bit": group["bit"], "bit_n": group["bit_n"], "tiles": [index]})
+
+    edges = []
+    for index, group in enumerate(groups):
+        tx = places[index]
+        stacks = (tx + 0.525, tx + 0.525 + stack + STACK_GAP)
+        xl, xr = tx + 0.35, stacks[1] + stack + 0.175
+        xm = stacks[0] + stack + STACK_GAP / 2
+        columns = []
+        for sx in stacks:
+            columns += [sx + END_SD / 2, sx + END_SD + wide + INNER_SD / 2, sx + stack - END_SD / 2]
+        nets = [group["left"], group["first"], group["right"],
+                group["left"], group["second"], group["right"]]
+
+        # Diffusions and implants, the shorter gates of a row next to the D column
+        for sx in stacks:
+            cell.box("diff", sx, n_low, sx + stack, n_high)
+            cell.box("diff", sx, p_low, sx + stack, p_high)
+        cell.box("nsdm", tx + 0.2, n_low - 0.2, tx + tile - 0.2, n_high + 0.2)
+        cell.box("psdm", tx + 0.2, p_low - 0.2, tx + tile - 0.2, p_high + 0.2)
+        for kind, low, high in (("N", n_low, n_high), ("P", p_low, p_high)):
+            if "lvt" in first["A" + kind]["model"]:
+                cell.box("lvtn", stacks[0] - 0.2, low - 0.25, stacks[1] + stack + 0.2, high + 0.25)
+        gates = {}
+        for kind, length in (("N", length_n), ("P", length_p)):
+            gates[kind] = [middle + offset for middle in (columns[1], columns[4])
+                           for offset in (-INNER_SD / 2 - length, INNER_SD / 2)]
+
+        # Gates, joined by bars in the gap: the inner pair of each row and the outer pair
+        for index in range(4):
+            is_outer = index in (0, 3)
+            gx = gates["N"][index]
+            cell.box("poly", gx, n_low - 0.13, gx + length_n, bars[1 if is_outer else 0] + 0.33)
+            gx = gates["P"][index]
+            cell.box("poly", gx, bars[2 if is_outer else 3], gx + length_p, p_high + 0.13)
+        cell.box("poly", gates["N"][1], bars[0], gates["N"][2] + length_n, bars[0] + 0.33)
+        cell.box("poly", gates["P"][1], bars[3], gates["P"][2] + length_p, bars[3] + 0.33)
+        for number in (1, 2):
+            cell.box("poly", xl - POLY_PAD, bars[number], xr + POLY_PAD, bars[number] + 0.33)
+        for xc, number in ((xm, 0), (xl, 1), (xr, 1), (xl, 2), (xr, 2), (xm, 3)):
+            poly_contact(cell, xc, line_y[number])
+        for xc in (xl, xr):
+            cell.box("npc", xc - 0.185, line_y[1] - 0.185, xc + 0.185, line_y[2] + 0.185)
+        for number in (0, 3):
+            square(cell, "npc", xm, line_y[number], 0.185)
+
+        # Columns: D nodes down to their bus, members up past both joins. The D2 column runs on
+        # past its bus, because D2 otherwise carried 0.4 fF less than D1, whose bus is lower.
+        for position, (xc, net) in enumerate(zip(columns, nets)):
+            diffusions = [(n_low, n_high), (p_low, p_high)]
+            if net == group["first"]:
+                column(cell, xc, diffusions, bus_first - 0.165, p_high + 0.02)
+                square(cell, "mcon", xc, bus_first, CONTACT / 2)
+                square(cell, "met1", xc, bus_first, 0.145, 0.115)
+            elif net == group["second"]:
+                column(cell, xc, diffusions, bus_second - 0.165 - BUS_STUB, p_high + 0.02)
+                square(cell, "mcon", xc, bus_second, CONTACT / 2)
+                square(cell, "met1", xc, bus_second, 0.145, 0.115)
+            else:
+                column(cell, xc, diffusions, n_low + 0.06 - 0.08, join_right + 0.165)
+                square(cell, "mcon", xc, join_left if net == group["left"] else join_right,
+                       CONTACT / 2)
+        cell.box("met1", columns[0] - 0.145, join_left - 0.115, columns[3] + 0.145, join_left + 0.115)
+        cell.box("met1", columns[2] - 0.145, join_right - 0.115, columns[5] + 0.145, join_right + 0.115)
+
+        # Members above their stacks, an empty node getting the gate wiring without diffusion
+        for xc, pad_y, device in ((columns[1], join_left, group["left_member"]),
+                                  (columns[4], join_right, group["right_member"])):
+            ghost = device is None
+            device = device or group["left_member"]
+            length = device["l"]
+            cell.box("poly", xc - length / 2, pad_y - 0.165, xc + length / 2, m_low + device["w"] + 0.13)
+            square(cell, "licon", xc, pad_y, CONTACT / 2)
+            square(cell, "npc", xc, pad_y, 0.185)
+            square(cell, "li", xc, pad_y, 0.165)
+            square(cell, "mcon", xc, pad_y, CONTACT / 2)
+            if ghost:
+                continue
+            left_edge = xc - length / 2 - END_SD
+            cell.box("diff", left_edge, m_low, xc + length / 2 + END_SD, m_low + device["w"])
+            for sx in (xc - length / 2 - END_SD / 2, xc + length / 2 + END_SD / 2):
+                column(cell, sx, [(m_low, m_low + device["w"])], m_low + 0.06 - 0.08,
+                       rail + CONTACT / 2)
+        cell.box("psdm", tx + 0.2, m_low - 0.2, tx + tile - 0.2, m_high + 0.2)
+        edges.append((xl, xr))
+
+    # Gate lines of each run, joined by a metal 2 riser at each end that also leaves for the channel
+    for run in runs:
+        low = edges[run["tiles"][0]][0]
+        high = edges[run["tiles"][-1]][1]
+        for yc in line_y:
+            cell.box("met1", low - 0.145, yc - LINE_WIDTH / 2, high + 0.145, yc + LINE_WIDTH / 2)
+        for xc, net, numbers in ((low, run["bit_n"], (0, 2)), (high, run["bit"], (1, 3))):
+            for number in numbers:
+                via_stack(cell, xc, line_y[number])
+            cell.box("met2", xc - 0.13, line_y[numbers[0]] - 0.16, xc + 0.13, pin_y + 0.16)
+            via_stack(cell, xc, pin_y)
+            pins.append(Pin(net, xc, pin_y - 0.13))
+
+    # Tap columns: the substrate and the members' well on VSS, the switches' well on VDD18
+    for tx in taps:
+        vss_x, vdd_x = tx + 0.655, tx + 1.255
+        for bottom, kind in ((n_low, "psdm"), (m_low, "nsdm")):
+            cell.box("tap", vss_x - TAP_WIDTH / 2, bottom, vss_x + TAP_WIDTH / 2, bottom + 0.42)
+            cell.box(kind, vss_x - TAP_WIDTH / 2 - 0.2, bottom - 0.2, vss_x + TAP_WIDTH / 2 + 0.2,
+                     bottom + 0.62)
+        column(cell, vss_x, [(n_low, n_low + 0.42), (m_low, m_low + 0.42)], n_low - 0.02,
+               rail + CONTACT / 2)
+        square(cell, "mcon", vss_x, rail, CONTACT / 2)
+        square(cell, "met1", vss_x, rail, 0.145, 0.2)
+        pins.append(Pin("VSS", vss_x, rail - 0.2))
+        cell.box("tap", vdd_x - TAP_WIDTH / 2, p_low, vdd_x + TAP_WIDTH / 2, p_low + 0.42)
+        cell.box("nsdm", vdd_x - TAP_WIDTH / 2 - 0.2, p_low - 0.2, vdd_x + TAP_WIDTH / 2 + 0.2,
+                 p_low + 0.62)
+        column(cell, vdd_x, [(p_low, p_low + 0.42)], p_low - 0.02, p_low + 0.75)
+        square(cell, "mcon", vdd_x, p_low + 0.6, CONTACT / 2)
+        via_stack(cell, vdd_x, p_low + 0.6)
+        cell.box("met2", vdd_x - 0.13, p_low + 0.44, vdd_x + 0.13, pin_y + 0.16)
+        via_stack(cell, vdd_x, pin_y)
+        pins.append(Pin("VDD18", vdd_x, pin_y - 0.13))
+    return pins, top, right, labels
+
+
+# Latch tile
+
+def latch_devices(devices):
+    """Find the latch, its output resets and its D-node resets, and check their connections
+    against the tile."""
+    by_name = {device["name"]: device for device in devices}
+    names = ("XMN1", "XMN2", "XMP1", "XMP2", "XMA", "XMB", "XRSTP", "XRSTN")
+    if any(name not in by_name for name in names):
+        sys.exit("layout: the latch tile needs " + ", ".join(names))
+    found = {name[1:]: by_name[name] for name in names}
+    outp, outn, vss = found["MN1"]["nets"][:3]
+    first, second = found["MP1"]["nets"][2], found["MP2"]["nets"][2]
+    clock = found["MA"]["nets"][1]
+    wanted = {"MN1": [outp, outn, vss, vss], "MN2": [outn, outp, vss, vss],
+              "MP1": [outp, outn, first, first], "MP2": [outn, outp, second, second],
+              "MA": [outp, clock, first, vss], "MB": [outn, clock, second, vss],
+              "RSTP": [outp, clock, vss, vss], "RSTN": [outn, clock, vss, vss]}
+    for key, nets in wanted.items():
+        if found[key]["nets"] != nets:
+            sys.exit(f"layout: X{key} does not fit the latch tile")
+    if len({found[key]["w"] for key in ("MN1", "MN2", "MA", "MB", "RSTP", "RSTN")}) != 1:
+        sys.exit("layout: the latch tile needs one width for every NMOS")
+    if len({found[key]["l"] for key in ("MA", "MB", "RSTP", "RSTN")}) != 1:
+        sys.exit("layout: the latch tile needs one length for the clocked NMOS")
+    if found["MP1"]["w"] != found["MP2"]["w"] or found["MN1"]["l"] != found["MN2"]["l"] \
+            or found["MP1"]["l"] != found["MP2"]["l"]:
+        sys.exit("layout: the latch pairs must match")
+    nets = {"outp": outp, "outn": outn, "vss": vss, "first": first, "second": second,
+            "clock": clock}
+    return {"kind": "latch", "devices": found, "nets": nets}
+
+
+def draw_latch(cell, row, y0):
+    """Draw the latch as one tile: two cross-coupled inverter pairs with their PMOS in wells on
+    D1 and D2, and at each end a chain of the four clocked NMOS halves.
+
+    Every half has its mirror image across the tile's centre, and OUTP and OUTN run on two
+    metal 1 lines in the gap between the NMOS and the PMOS. Return the pins for the channel
+    above, the top edge, the right edge and the labels of the outputs."""
+    found, nets = row["devices"], row["nets"]
+    width_n = found["MN1"]["w"] / 2
+    width_p = found["MP1"]["w"] / 2
+    length_n, length_p = found["MN1"]["l"], found["MP1"]["l"]
+    length_c = found["MA"]["l"]
+    pins, labels = [], []
+
+    # Heights, from the VSS line up
+    vss_y = y0 + 0.30
+    bar = y0 + 0.60
+    n_low = bar + 0.53
+    n_high = n_low + width_n
+    low_line, high_line = n_high + 0.45, n_high + 1.00
+    line_y = {nets["outp"]: low_line, nets["outn"]: high_line}
+    p_low = n_high + 1.45
+    p_high = p_low + width_p
+    join_y = p_high + 0.35
+    pin_y = p_high + 0.75
+    top = pin_y + 0.2
+
+    def pin_column(xc, net, low):
+        column(cell, xc, [], low, pin_y + 0.165)
+        square(cell, "mcon", xc, pin_y, CONTACT / 2)
+        square(cell, "met1", xc, pin_y, 0.145, 0.2)
+        pins.append(Pin(net, xc, pin_y - 0.2))
+
+    def riser(xc, net, low):
+        via_stack(cell, xc, low)
+        cell.box("met2", xc - 0.13, low - 0.16, xc + 0.13, pin_y + 0.16)
+        via_stack(cell, xc, pin_y)
+        pins.append(Pin(net, xc, pin_y - 0.13))
+
+    def substrate_tap(xc):
+        cell.box("tap", xc - TAP_WIDTH / 2, n_low, xc + TAP_WIDTH / 2, n_low + 0.42)
+        cell.box("psdm", xc - TAP_WIDTH / 2 - 0.2, n_low - 0.2, xc + TAP_WIDTH / 2 + 0.2, n_low + 0.62)
+        column(cell, xc, [(n_low, n_low + 0.42)], vss_y - 0.165, n_low + 0.44)
+        square(cell, "mcon", xc, vss_y, CONTACT / 2)
+        riser(xc, nets["vss"], vss_y)
+
+    def chain(x, flip):
+        """The clocked halves MA, RSTP, RSTN and MB sharing one diffusion, gates on one bar."""
+        order = [nets["first"], nets["outp"], nets["vss"], nets["outn"], nets["second"]]
+        order = order[::-1] if flip else order
+        end = x + 2 * END_SD + 4 * length_c + 3 * INNER_SD
+        cell.box("diff", x, n_low, end, n_high)
+        gates = [x + END_SD + index * (length_c + INNER_SD) for index in range(4)]
+        centres = [x + END_SD / 2] + [gx + length_c + INNER_SD / 2 for gx in gates[:3]] + [end - END_SD / 2]
+        for gx in gates:
+            cell.box("poly", gx, bar, gx + length_c, n_high + 0.13)
+        contact_x = end + 0.6 if flip else x - 0.6
+        cell.box("poly", min(gates[0], contact_x - POLY_PAD), bar,
+                 max(gates[-1] + length_c, contact_x + POLY_PAD), bar + 0.33)
+        poly_contact(cell, contact_x, bar + 0.165)
+        square(cell, "npc", contact_x, bar + 0.165, 0.185)
+        riser(contact_x, nets["clock"], bar + 0.165)
+        for xc, net in zip(centres, order):
+            if net == nets["vss"]:
+                column(cell, xc, [(n_low, n_high)], vss_y - 0.165, n_high + 0.02)
+                square(cell, "mcon", xc, vss_y, CONTACT / 2)
+            elif net in line_y:
+                column(cell, xc, [(n_low, n_high)], n_low - 0.02, max(line_y.values()) + 0.165)
+                square(cell, "mcon", xc, line_y[net], CONTACT / 2)
+            else:
+                column(cell, xc, [(n_low, n_high)], n_low - 0.02, pin_y + 0.165)
+                pin_column(xc, net, n_low - 0.02)
+        return end
+
+    def inverter(x, output, gate_net, supply, flip):
+        """One half of a latch inverter: PMOS over NMOS on one gate, the output column shared."""
+        p_end = x + 2 * END_SD + length_p
+        if flip:
+            out_x, gate_x, supply_x = x + END_SD / 2, x + END_SD, x + END_SD + length_p + END_SD / 2
+            n_gate = gate_x
+            pad_x = gate_x + length_p + 0.135
+        else:
+            supply_x, gate_x, out_x = x + END_SD / 2, x + END_SD, x + END_SD + length_p + END_SD / 2
+            n_gate = gate_x + length_p - length_n
+            pad_x = gate_x - 0.135
+        n_start = x if flip else x + length_p - length_n
+        cell.box("diff", x, p_low, p_end, p_high)
+        cell.box("psdm", x - 0.125, p_low - 0.125, p_end + 0.125, p_high + 0.125)
+        if "lvt" in found["MP1"]["model"]:
+            cell.box("lvtn", x - 0.2, p_low - 0.25, p_end + 0.2, p_high + 0.25)
+        cell.box("diff", n_start, n_low, n_start + 2 * END_SD + length_n, n_high)
+        n_supply_x = (n_start + 2 * END_SD + length_n - END_SD / 2) if flip else n_start + END_SD / 2
+        pad_y = line_y[gate_net]
+        cell.box("poly", n_gate, n_low - 0.13, n_gate + length_n, pad_y + 0.165)
+        cell.box("poly", gate_x, pad_y - 0.165, gate_x + length_p, p_high + 0.13)
+        cell.box("poly", pad_x - POLY_PAD, pad_y - 0.165, pad_x + POLY_PAD, pad_y + 0.165)
+        poly_contact(cell, pad_x, pad_y)
+        square(cell, "npc", pad_x, pad_y, 0.185)
+        column(cell, out_x, [(n_low, n_high), (p_low, p_high)], n_low - 0.02, p_high + 0.02)
+        square(cell, "mcon", out_x, line_y[output], CONTACT / 2)
+        column(cell, n_supply_x, [(n_low, n_high)], vss_y - 0.165, n_high + 0.02)
+        square(cell, "mcon", n_supply_x, vss_y, CONTACT / 2)
+        column(cell, supply_x, [(p_low, p_high)], p_low - 0.02, join_y + 0.085)
+        return p_end, supply_x
+
+    def well_tap(xc, supply_x):
+        cell.box("tap", xc - TAP_WIDTH / 2, p_low, xc + TAP_WIDTH / 2, p_low + 0.42)
+        cell.box("nsdm", xc - TAP_WIDTH / 2 - 0.2, p_low - 0.2, xc + TAP_WIDTH / 2 + 0.2, p_low + 0.62)
+        column(cell, xc, [(p_low, p_low + 0.42)], p_low - 0.02, join_y + 0.085)
+        cell.box("li", min(xc, supply_x) - CONTACT / 2, join_y - 0.085,
+                 max(xc, supply_x) + CONTACT / 2, join_y + 0.085)
+
+    # Left end: substrate tap, clocked chain, then the pair halves A B B A, then the mirror image
+    x = 0.5
+    substrate_tap(x)
+    line_start = x + 1.2
+    x = chain(line_start, False) + 0.6
+
+    # Inverter halves with their wells and well taps
+    wells = []
+    start = x
+    end, supply = inverter(x, nets["outp"], nets["outn"], nets["first"], False)
+    tap_x = end + 0.4 + TAP_WIDTH / 2
+    well_tap(tap_x, supply)
+    pin_column(supply, nets["first"], join_y)
+    wells.append((start, tap_x + TAP_WIDTH / 2))
+    x = tap_x + TAP_WIDTH / 2 + 0.18 + 1.27 + 0.18
+
+    start = x
+    end, supply = inverter(x, nets["outn"], nets["outp"], nets["second"], True)
+    tap_x = end + 0.4 + TAP_WIDTH / 2
+    well_tap(tap_x, supply)
+    pin_column(supply, nets["second"], join_y)
+    x = tap_x + TAP_WIDTH / 2 + 0.4
+
+    # Swap the output lines at the centre, so that each output spends half its length on each
+    twist = x - 0.2
+    line_y = {nets["outp"]: high_line, nets["outn"]: low_line}
+    tap_x = x + TAP_WIDTH / 2
+    x += TAP_WIDTH + 0.4
+    end, supply = inverter(x, nets["outn"], nets["outp"], nets["second"], False)
+    well_tap(tap_x, supply)
+    pin_column(supply, nets["second"], join_y)
+    wells.append((start, end))
+    x = end + 0.18 + 1.27 + 0.18
+
+    start = x
+    tap_x = x + TAP_WIDTH / 2
+    x += TAP_WIDTH + 0.4
+    end, supply = inverter(x, nets["outp"], nets["outn"], nets["first"], True)
+    well_tap(tap_x, supply)
+    pin_column(supply, nets["first"], join_y)
+    wells.append((start, end))
+    x = end + 0.6
+
+    x = chain(x, True) + 1.2
+    substrate_tap(x)
+    right = x + 0.5
+
+    # Wells, implants, the VSS line and the output lines
+    for low, high in wells:
+        cell.box("nwell", low - 0.18, p_low - 0.18, high + 0.18, p_high + 0.18)
+    cell.box("nsdm", 1.05, n_low - 0.2, right - 1.05, n_high + 0.2)
+    cell.box("met1", 0.3, vss_y - 0.115, right, vss_y + 0.115)
+    line_end = right - line_start + 0.5
+    cell.box("met1", line_start, low_line - 0.115, twist - 0.6, low_line + 0.115)
+    cell.box("met1", line_start, high_line - 0.115, twist + 0.115, high_line + 0.115)
+    cell.box("met1", twist - 0.115, low_line - 0.115, line_end, low_line + 0.115)
+    cell.box("met1", twist + 0.6, high_line - 0.115, line_end, high_line + 0.115)
+    cell.box("met1", twist - 0.115, low_line - 0.115, twist + 0.115, high_line + 0.115)
+    via_stack(cell, twist - 0.6, low_line)
+    via_stack(cell, twist + 0.6, high_line)
+    cell.box("met2", twist - 0.73, low_line - 0.16, twist - 0.47, high_line + 0.13)
+    cell.box("met2", twist - 0.73, high_line - 0.13, twist + 0.73, high_line + 0.13)
+    labels.append((nets["outp"], line_start + 0.5, low_line))
+    labels.append((nets["outn"], line_start + 0.5, high_line))
+    return pins, top, right, labels
+
+
 # Placement tables, rows from the bottom
 
 def comparator_rows(devices):
     """Rows of the comparator, which name every device, so the netlist only sizes them."""
     quad_a = [["XINP1", "XRAMPP1", "XRAMPP2", "XINP2"], ["XRAMPP3", "XINP3", "XINP4", "XRAMPP4"]]
     quad_b = [["XINN1", "XRAMPN1", "XRAMPN2", "XINN2"], ["XRAMPN3", "XINN3", "XINN4", "XRAMPN4"]]
-    latch = [["XMP1/2", "XMP2/2", "XMN1/2", "XMN2/2", "XMA/2", "XMB/2", "XRSTP/2", "XRSTN/2"],
-             ["XMP2/2", "XMP1/2", "XMN2/2", "XMN1/2", "XMB/2", "XMA/2", "XRSTN/2", "XRSTP/2"]]
     rows = [
         {"kind": "n", "finger": 4.0, "items": [
             "XCLKBN", "XCLKDN", "XCLKEN", "XSRPN", "XDRPN", "XDRNN", "XSRNN"]},
         {"kind": "p", "finger": 5.0, "items": [
             "XCLKBP", "XCLKDP", "XCLKEP", "XSRPP", "XDRPP", "XDRNP", "XSRNP",
             "XBIAS", "XBIASCAP", "XTAILA", "XTAILB", "XSWA", "XSWB", "XKEEPA", "XKEEPB"]},
+        latch_devices(devices),
     ]
     for level in range(2):
         items = ["dummy:XINP1@A"] + [f"{name}@A" for name in quad_a[level]] + ["dummy:XINP1@A", "|"]
-        items += latch[level] + ["|"]
         items += ["dummy:XINN1@B"] + [f"{name}@B" for name in quad_b[level]] + ["dummy:XINN1@B"]
-        rows.append({"kind": "p", "finger": 4.0, "items": items})
-    return rows, []
+        rows.append({"kind": "p", "finger": 4.0, "items": items, "rail": ["source_a", "source_b"]})
+    return rows
 
 
 def trim_rows(devices):
-    """Rows of the trim array, built from the switch names, which end in a side (A to D) and
-    a type (N or P) after the name of their group."""
-    by_name = {device["name"]: device for device in devices}
-    groups = {}
-    for device in devices:
-        match = re.fullmatch(r"(XSW.*)([A-D])([NP])", device["name"])
-        if match:
-            groups.setdefault(match.group(1), {})[match.group(2) + match.group(3)] = device["name"]
-    member = {device["nets"][1]: device["name"] for device in devices
-              if device["name"] not in {name for group in groups.values() for name in group.values()}}
-
-    # Mirror each group about the line between its members, with the NMOS switches next to the
-    # members, whose wells are on VSS, and the PMOS switches outside
-    rows, mates = [], []
-    for switches in groups.values():
-        left_net = by_name[switches["AN"]]["nets"][0]
-        right_net = by_name[switches["CN"]]["nets"][0]
-        left = [switches[key] for key in ("AP", "BP", "AN", "BN") if key in switches]
-        left += [member[left_net]] if left_net in member else []
-        right = [member[right_net]] if right_net in member else []
-
-        # Give an empty node the gate wiring of the member it stands against, drawn without
-        # diffusion, so that a swung member's step is its gate alone
-        if not right and left_net in member:
-            right = [f"ghost:{member[left_net]}={right_net}"]
-        right += [switches[key] for key in ("CN", "DN", "CP", "DP") if key in switches]
-        rows.append(left + [name + "~" for name in right])
-        mates.append((left_net, right_net))
-
-    # Four rows of groups, so that the twin order alternates evenly
-    size = math.ceil(len(rows) / 4)
-    placed = {name.rstrip("~") for items in rows for name in items if not name.startswith("ghost:")}
+    """Rows of the trim array: the switch tiles with their members at the bottom, then the
+    control inverters, NMOS and PMOS."""
+    groups = switch_groups(devices)
+    placed = {device["name"] for group in groups for device in group["switch"].values()}
+    placed |= {group["left_member"]["name"] for group in groups}
+    placed |= {group["right_member"]["name"] for group in groups if group["right_member"]}
     control = [device for device in devices if device["name"] not in placed]
-    table = [{"kind": "n", "finger": 2.0, "items": [d["name"] for d in control if "nfet" in d["model"]]},
+    table = [{"kind": "tiles", "groups": groups},
+             {"kind": "n", "finger": 2.0, "items": [d["name"] for d in control if "nfet" in d["model"]]},
              {"kind": "p", "finger": 2.0, "items": [d["name"] for d in control if "pfet" in d["model"]]}]
-    for start in range(0, len(rows), size):
-        table.append({"kind": "p", "finger": 2.0,
-                      "items": [name for items in rows[start:start + size] for name in items]})
-    return table, mates
+    return table
 
 
-TWINS = {"comparator": [("OUTP", "OUTN"), ("D1", "D2"), ("ramp_p", "ramp_n")], "trim": [("D1", "D2")]}
-MIDDLES = {"comparator": {("OUTP", "OUTN"): "clkb"}, "trim": {}}
+TWINS = {"comparator": [("D1", "D2"), ("ramp_p", "ramp_n"), ("INP", "INN")], "trim": []}
 
 
 def main():
@@ -679,13 +1120,12 @@ def main():
     for name, table in (("comparator", comparator_rows), ("trim", trim_rows)):
         source = os.path.join(ROOT, "spice", f"{name}.spice")
         subckt, ports, devices = read_subckt(source)
-        rows, mates = table(devices)
+        rows = table(devices)
         caps = [d["name"] for d in devices if d["model"].startswith("sky130_fd_pr__cap_mim")]
         layout = db.Layout()
         layout.dbu = 0.001
-        build(layout, subckt, devices, rows, caps, ports, TWINS[name], mates, MIDDLES[name])
+        build(layout, subckt, devices, rows, caps, ports, TWINS[name])
         layout.write(os.path.join(OUT, f"{name}.gds"))
-        write_lvs_copy(source, os.path.join(OUT, f"{name}.spice"))
         print(f"layout: wrote build/layout/{name}.gds")
 
 

@@ -44,8 +44,8 @@ XCRN ramp_n VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ matches XCRP
 * swings with the clock dumps its charge into TBIAS, whose level then follows the corner.
 XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten times the diode, 100 uA
 XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ ten times the diode, 100 uA
-XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
-XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drops about 20 mV at 100 uA, ss_cold
+XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W=20 cost 6 uW more in the clock buffer for 17 mV more tail margin
+XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Hold the pair sources in reset
 * A fifth of the bias diode's current keeps each common source at a set level while its tail
@@ -86,18 +86,4 @@ XRSTP OUTP clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XRSTN OUTN clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties D2 through MB in reset
 XMA OUTP clkb D1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 fF on D1 within 1 ns
 XMB OUTN clkb D2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 fF on D2 within 1 ns
-
-* Wire estimates
-CWD1 D1 VSS 5f $ estimate
-CWD2 D2 VSS 5f $ estimate
-CWOUTP OUTP VSS 2f $ estimate
-CWOUTN OUTN VSS 2f $ estimate
-CWSA source_a VSS 4f $ estimate
-CWSB source_b VSS 4f $ estimate
-CWTA tail_a VSS 3f $ estimate
-CWTB tail_b VSS 3f $ estimate
-CWCLKB clkb VSS 3f $ estimate
-CWRP ramp_p VSS 5f $ estimate, as on the held nodes
-CWRN ramp_n VSS 5f $ estimate
-CWCLKE clke VSS 2f $ estimate
 .ends comparator

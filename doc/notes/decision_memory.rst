@@ -3,9 +3,10 @@ Memory of the last decisions
 
 The trim search makes six decisions that alternate, while a conversion reaches its trip point
 after a run of low decisions one ramp step or more away. The comparator must therefore trip at
-the same input whatever it decided before. The decision bench bisects the trip point once after
-six decisions 10 mV low and once after six 10 mV high, and prints the absolute difference as
-``trip_memory_mv`` (row decision_memory, at most 0.2 mV at every corner).
+the same input whatever it decided before. The decision bench first finds the trip point, and then
+bisects it once after six decisions 10 mV above that point (low decisions) and once after six
+10 mV below it (high decisions). It prints the absolute difference as ``trip_memory_mv`` (row
+decision_memory, at most 0.2 mV at every corner).
 
 Failure
 -------
@@ -87,3 +88,69 @@ Attempt not kept
 Output reset and MA, MB devices of W=2 reset D1 and D2 faster, but raised the memory at ss_cold
 from 0.25 to 0.38 mV and the decision time by 0.05 ns (decision bench, ss_cold, schematic), and
 were returned to W=1.
+
+Priors that follow the trip
+---------------------------
+
+The bench first took its priors at VCM plus and minus 10 mV. A mismatch sample whose trip lies
+beyond one of them gets no history of six decisions one way, and its timed edge has no switch
+to time. Samples 3 and 7 of the decision_mismatch record stopped so (decision bench, ss_cold,
+seeds 3 and 7, schematic), sample 3 with its trip after six low decisions at 11.86 mV. The
+extracted comparator and trim array also move the trip from VCM with no mismatch, to 3.4 and
+4.3 mV after the two histories at ss_cold and 4.6 mV at tt (decision bench, no mismatch,
+comparator and trim array extracted).
+
+The bench now bisects the trip in seven steps down to 1 mV, over VCM plus and minus 64 mV, with
+six priors 10 mV above each level it tries. It puts the priors of both histories 10 mV either
+side of that point, and bisects each history's trip within 2 mV of it in steps of 16 uV. Every
+prior therefore lies at least two ramp steps from the trip, on its own side. A bisection that
+ends at the edge of its window, or a prior that does not decide its own way, stops the run
+with an error, so a row never reads a stale figure.
+
+The fine search runs at reltol=1e-5. At the configuration's 1e-4 the trip after six low
+decisions depended on the bisection's grid by 0.1 mV. With the same priors, twelve steps over
+VCM plus and minus 30 mV gave -0.300 mV and eight steps over 4 mV gave -0.398 mV, and at 1e-5
+they gave -0.374 and -0.367 mV (decision bench, ss_cold, schematic, no mismatch, W=20 tail
+switches).
+
+The table compares the bench with fixed priors at VCM plus and minus 10 mV and the 1e-4
+tolerance against the bench with priors that follow the trip (decision bench, schematic, no
+mismatch, one netlist for both, with W=10 tail switches). With fixed priors and reltol=1e-5 the
+memory at ss_cold is 0.264 mV, so its fall to 0.266 mV comes from the tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Memory, fixed priors (mV)
+     - Memory, priors at the trip (mV)
+     - Decision time, fixed priors (ns)
+     - Decision time, priors at the trip (ns)
+   * - tt
+     - 0
+     - 0
+     - 1.40
+     - 1.42
+   * - ss_cold
+     - 0.557
+     - 0.266
+     - 2.16
+     - 2.20
+   * - ff_hot
+     - 0.044
+     - 0.063
+     - 1.08
+     - 1.13
+
+With the comparator and trim array extracted (no mismatch, other blocks schematic) the bench
+reads a memory of 0.016 mV at tt, 0.94 mV at ss_cold and 0.016 mV at ff_hot, and a decision time
+of 2.09, 3.27 and 1.63 ns. The bench with fixed priors read 0.044, 0.615 and 0.308 mV there at
+1e-4, with the two trips at ss_cold in reverse order. At ss_cold it read 0.908 mV and 3.27 ns at
+1e-5, and the bench with priors at the trip read 0.953 mV and 3.28 ns at 1e-6. The memory of
+0.94 mV at ss_cold is the design's own, and its cause has not been traced yet.
+
+Every mismatch sample now gives its figures. The ten samples of the decision_mismatch record
+(seeds 1 to 10) had trips from -4.1 to 9.6 mV and a memory from 0.17 to 0.64 mV, and the draws
+of seeds 30001 to 30010 and 70001 to 70010 had trips from -12.4 to 11.8 mV (decision bench,
+ss_cold, schematic, the two draws before the trim gates became lvt). A schematic run
+at ss_cold takes 90 s where it took 61 s, most of it for the tighter tolerance.
