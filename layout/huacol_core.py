@@ -121,8 +121,9 @@ def contact_column(pitch, low, high, size=CONTACT):
 
 
 class Pin:
-    def __init__(self, net, x, top, layer="met1", low=None):
+    def __init__(self, net, x, top, layer="met1", low=None, below=False):
         self.net, self.x, self.top, self.layer, self.low = net, x, top, layer, low
+        self.below = below
 
 
 def stripe(cell, x, y0, y1, pins, net):
@@ -316,12 +317,18 @@ def draw_row(cell, row, number, y, wells):
 
     # Plan every device first, so that all diffusions of the row end at one height
     plans = []
+    widths = {item[0]["name"]: item[0]["w"] for item in row["items"] if not isinstance(item, float)}
     for item in row["items"]:
         if isinstance(item, float):
             plans.append(None)
             continue
         device, share, dummy_net, tag = item
-        fingers = max(1, math.ceil(device["w"] * share / row["finger"] - 1e-9))
+        limit = row["finger"]
+
+        # Draw a mirror's output in fingers of its diode's width
+        if device["name"] in row.get("match", {}):
+            limit = widths[row["match"][device["name"]]]
+        fingers = max(1, math.ceil(device["w"] * share / limit - 1e-9))
         count, finger = finger_plan(device["w"] * share, fingers)
         width = 2 * END_SD + count * device["l"] + (count - 1) * INNER_SD
         is_p = "pfet" in device["model"]
@@ -371,7 +378,8 @@ def draw_row(cell, row, number, y, wells):
         x = shape["right"] + DEVICE_GAP + GATE_LEFT
 
     # Join a rail net's stripes by li1 below the row and send one of them to the channel, so
-    # that their many stripes do not cross the tracks above
+    # that their many stripes do not cross the tracks above. The row may name the end stripe
+    # to keep, which puts the riser next to the rail's spine.
     for net in row.get("rail", ()):
         joined = sorted((pin for pin in pins if pin.net == net), key=lambda pin: pin.x)
         if len(joined) < 2:
@@ -381,7 +389,8 @@ def draw_row(cell, row, number, y, wells):
                  joined[-1].x + CONTACT / 2, rail_y + CONTACT / 2)
         for pin in joined:
             cell.box("li", pin.x - CONTACT / 2, rail_y, pin.x + CONTACT / 2, pin.low + 0.01)
-        kept = joined[len(joined) // 2]
+        kept = {"left": joined[0], "right": joined[-1]}.get(row.get("keep", {}).get(net),
+                                                            joined[len(joined) // 2])
         for pin in joined:
             if pin is not kept:
                 cell.clear("mcon", pin.x - 0.1, pin.top, pin.x + 0.1, pin.top + 0.7)
@@ -397,7 +406,7 @@ def draw_any(cell, row, number, y, wells):
     return draw_row(cell, row, number, y, wells) + ([],)
 
 
-def place_spines(channel_pins, twins, legs):
+def place_spines(channel_pins, twins, legs, tile_rows=(), drops=()):
     """Give each net found in more than one channel a met3 spine near the middle of its pins."""
     found = {}
     for index, pins in enumerate(channel_pins):
@@ -406,11 +415,31 @@ def place_spines(channel_pins, twins, legs):
             found.setdefault(net, set()).add(index)
 
     spine_x, blocked = {}, []
+    last = len(channel_pins) - 1
 
-    def free(x, reach=SPINE_PITCH):
-        return (x > 0 and all(abs(x - other) >= reach for other in spine_x.values())
-                and all(abs(x - centre) >= 4 * SPINE_PITCH for centre in blocked)
-                and all(abs(x - leg) >= 2.0 for leg in legs))
+    # Keep a spine clear only of what shares its channels, so that a short spine stays near
+    # its own pins
+    def reach_of(nets):
+        indices = [index for net in nets for index in found[net]]
+        return min(indices), max(indices)
+
+    # A spine that passes a tile row keeps to the tile's ends, clear of its inner lines
+    tiles = [(index, min(pin.x for pin in pins) + 0.1, max(pin.x for pin in pins) - 0.1)
+             for index, pins in enumerate(channel_pins) if index in tile_rows and pins]
+
+    def crosses(x, span):
+        return any(span[0] < index <= span[1] and low < x < high for index, low, high in tiles)
+
+    def meets(first, second):
+        return first[0] <= second[1] and second[0] <= first[1]
+
+    def free(x, span, reach=SPINE_PITCH):
+        return (x > 0 and all(abs(x - other) >= reach for net, other in spine_x.items()
+                              if meets(span, reach_of((net,))))
+                and all(abs(x - centre) >= 4 * SPINE_PITCH for centre, other in blocked
+                        if meets(span, other))
+                and (not meets(span, (last, last)) or all(abs(x - leg) >= 2.0 for leg in legs))
+                and all(abs(x - drop) >= 0.8 for drop, index in drops if meets(span, (index, index))))
 
     def middle(nets):
         xs = sorted(pin.x for pins in channel_pins for pin in pins if pin.net in nets)
@@ -421,11 +450,13 @@ def place_spines(channel_pins, twins, legs):
         if len(found.get(first, ())) < 2 or len(found.get(second, ())) < 2:
             continue
         wanted = middle((first, second))
+        span = reach_of((first, second))
         for step in range(400):
             x = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-            if free(x, 4 * SPINE_PITCH) and free(x - SPINE_PITCH) and free(x + SPINE_PITCH):
+            if free(x, span, 4 * SPINE_PITCH) and free(x - SPINE_PITCH, span) \
+                    and free(x + SPINE_PITCH, span):
                 spine_x[first], spine_x[second] = x - SPINE_PITCH, x + SPINE_PITCH
-                blocked.append(x)
+                blocked.append((x, span))
                 break
         else:
             sys.exit(f"layout: no room for the spines of {first} and {second}")
@@ -433,9 +464,12 @@ def place_spines(channel_pins, twins, legs):
         if len(found[net]) < 2 or net in spine_x:
             continue
         wanted = middle((net,))
+        span = reach_of((net,))
+        own = [pin.x for pins in channel_pins for pin in pins if pin.net == net]
         for step in range(400):
             x = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-            if free(x):
+            clear = all(abs(x - other) <= 0.3 or abs(x - other) >= 0.5 for other in own)
+            if free(x, span) and clear and not crosses(x, span):
                 spine_x[net] = x
                 break
         else:
@@ -456,8 +490,8 @@ def pack_tracks(pins, twins, spine_x, flip=False):
         return all(spans[net][0] > spans[other][1] + 0.4 or spans[net][1] < spans[other][0] - 0.4
                    for other in row)
 
-    def pack(group, rows, start):
-        for net in sorted(group, key=lambda n: (spans[n][0], n)):
+    def pack(group, rows, start, key=lambda n: (spans[n][0], n)):
+        for net in sorted(group, key=key):
             for row in rows[start:]:
                 if fits(net, row):
                     row.append(net)
@@ -465,13 +499,14 @@ def pack_tracks(pins, twins, spine_x, flip=False):
             else:
                 rows.append([net])
 
-    # Nets with more stripes than any twin go lowest, so that their many stripes cross no twin
+    # Nets with more stripes than any twin go lowest, so that their many stripes cross no twin,
+    # and among them the most stripes lowest of all
     pairs = [pair for pair in twins if pair[0] in nets and pair[1] in nets]
     counts = {net: sum(pin.net == net for pin in pins) for net in nets}
     most = max([counts[net] for pair in pairs for net in pair] or [len(pins)])
     rows = []
     crowded = [net for net in nets if counts[net] > most and net not in {n for pair in pairs for n in pair}]
-    pack(crowded, rows, 0)
+    pack(crowded, rows, 0, lambda n: (-counts[n], spans[n][0], n))
 
     # Twin pairs next, with a free track on each side of each member. Their order alternates
     # from channel to channel, so that what one member gains in one the other gains in the next.
@@ -499,13 +534,18 @@ def build(layout, name, devices, rows, caps, ports, twins=()):
 
     # Find every pin's place first on a scratch cell, since pins do not move with the row height
     scratch = Cell(db.Layout(), "scratch")
-    channel_pins = [draw_any(scratch, row, number, 0.0, {})[0] for number, row in enumerate(rows)]
+    drafts = [draw_any(scratch, row, number, 0.0, {})[0] for number, row in enumerate(rows)]
+    below = [[pin for pin in pins if pin.below] for pins in drafts[1:]] + [[]]
+    channel_pins = [[pin for pin in pins if not pin.below] + below[number]
+                    for number, pins in enumerate(drafts)]
     legs = []
     x = 1.0
     for cap in caps:
         x = draw_mim(scratch, by_name[cap], x, 0.0, legs) + 3.0
     channel_pins[-1] += legs
-    spine_x = place_spines(channel_pins, twins, [leg.x for leg in legs])
+    tile_rows = [number for number, row in enumerate(rows) if row["kind"] in ("latch", "tiles")]
+    drops = [(pin.x, number) for number, pins in enumerate(below) for pin in pins]
+    spine_x = place_spines(channel_pins, twins, [leg.x for leg in legs], tile_rows, drops)
 
     # Draw the device rows, each with its channel above
     channels = []
@@ -516,6 +556,12 @@ def build(layout, name, devices, rows, caps, ports, twins=()):
     for number, row in enumerate(rows):
         pins, row_top, x, found = draw_any(cell, row, number, y, wells)
         labels += found
+
+        # Pins that a row sends down join the channel below, which is drawn already
+        if number > 0:
+            for draft, pin in zip(below[number - 1], [pin for pin in pins if pin.below]):
+                draft.top = pin.top
+        pins = [pin for pin in pins if not pin.below] + below[number]
         right_edge = max(right_edge, x)
         if number == len(rows) - 1:
             pins += legs
@@ -808,22 +854,25 @@ def draw_switch_array(cell, row, y0):
         cell.box("met1", columns[0] - 0.145, join_left - 0.115, columns[3] + 0.145, join_left + 0.115)
         cell.box("met1", columns[2] - 0.145, join_right - 0.115, columns[5] + 0.145, join_right + 0.115)
 
-        # Members above their stacks, an empty node getting the gate wiring without diffusion
+        # Members above their stacks, an empty node getting the gate wiring without diffusion.
+        # Both gates start from the lower join, so that the two nodes of a pair carry the same
+        # poly and differ only by their gate length.
         for xc, pad_y, device in ((columns[1], join_left, group["left_member"]),
                                   (columns[4], join_right, group["right_member"])):
             ghost = device is None
             device = device or group["left_member"]
             length = device["l"]
-            cell.box("poly", xc - length / 2, pad_y - 0.165, xc + length / 2, m_low + device["w"] + 0.13)
+            gate_left = snap(xc - length / 2)
+            gate_top = m_low if ghost else m_low + device["w"] + 0.13
+            cell.box("poly", gate_left, join_left - 0.165, gate_left + length, gate_top)
             square(cell, "licon", xc, pad_y, CONTACT / 2)
             square(cell, "npc", xc, pad_y, 0.185)
             square(cell, "li", xc, pad_y, 0.165)
             square(cell, "mcon", xc, pad_y, CONTACT / 2)
             if ghost:
                 continue
-            left_edge = xc - length / 2 - END_SD
-            cell.box("diff", left_edge, m_low, xc + length / 2 + END_SD, m_low + device["w"])
-            for sx in (xc - length / 2 - END_SD / 2, xc + length / 2 + END_SD / 2):
+            cell.box("diff", gate_left - END_SD, m_low, gate_left + length + END_SD, m_low + device["w"])
+            for sx in (gate_left - END_SD / 2, gate_left + length + END_SD / 2):
                 column(cell, sx, [(m_low, m_low + device["w"])], m_low + 0.06 - 0.08,
                        rail + CONTACT / 2)
         cell.box("psdm", tx + 0.2, m_low - 0.2, tx + tile - 0.2, m_high + 0.2)
@@ -903,8 +952,9 @@ def draw_latch(cell, row, y0):
     D1 and D2, and at each end a chain of the four clocked NMOS halves.
 
     Every half has its mirror image across the tile's centre, and OUTP and OUTN run on two
-    metal 1 lines in the gap between the NMOS and the PMOS. Return the pins for the channel
-    above, the top edge, the right edge and the labels of the outputs."""
+    metal 1 lines in the gap between the NMOS and the PMOS. Return the pins (the clock's for the
+    channel below, the others for the channel above), the top edge, the right edge and the
+    labels of the outputs."""
     found, nets = row["devices"], row["nets"]
     width_n = found["MN1"]["w"] / 2
     width_p = found["MP1"]["w"] / 2
@@ -959,7 +1009,12 @@ def draw_latch(cell, row, y0):
                  max(gates[-1] + length_c, contact_x + POLY_PAD), bar + 0.33)
         poly_contact(cell, contact_x, bar + 0.165)
         square(cell, "npc", contact_x, bar + 0.165, 0.185)
-        riser(contact_x, nets["clock"], bar + 0.165)
+
+        # Take the clock down to the channel below, which is next to the gate bar
+        via_stack(cell, contact_x, bar + 0.165)
+        square(cell, "met2", contact_x, bar + 0.165, 0.185, 0.14)
+        square(cell, "via2", contact_x, bar + 0.165, 0.1)
+        pins.append(Pin(nets["clock"], contact_x, bar + 0.165 + 0.19, "met3", below=True))
         for xc, net in zip(centres, order):
             if net == nets["vss"]:
                 column(cell, xc, [(n_low, n_high)], vss_y - 0.165, n_high + 0.02)
@@ -1088,13 +1143,15 @@ def comparator_rows(devices):
             "XCLKBN", "XCLKDN", "XCLKEN", "XSRPN", "XDRPN", "XDRNN", "XSRNN"]},
         {"kind": "p", "finger": 5.0, "items": [
             "XCLKBP", "XCLKDP", "XCLKEP", "XSRPP", "XDRPP", "XDRNP", "XSRNP",
-            "XBIAS", "XBIASCAP", "XTAILA", "XTAILB", "XSWA", "XSWB", "XKEEPA", "XKEEPB"]},
+            "XTAILA", "XSWA", "XKEEPA", "XKEEPB", "XSWB", "XTAILB", "XBIAS", "XBIASCAP"],
+         "match": {"XTAILA": "XBIAS", "XTAILB": "XBIAS"}},
         latch_devices(devices),
     ]
     for level in range(2):
         items = ["dummy:XINP1@A"] + [f"{name}@A" for name in quad_a[level]] + ["dummy:XINP1@A", "|"]
         items += ["dummy:XINN1@B"] + [f"{name}@B" for name in quad_b[level]] + ["dummy:XINN1@B"]
-        rows.append({"kind": "p", "finger": 4.0, "items": items, "rail": ["source_a", "source_b"]})
+        rows.append({"kind": "p", "finger": 4.0, "items": items, "rail": ["source_a", "source_b"],
+                     "keep": {"source_a": "right", "source_b": "left"}})
     return rows
 
 

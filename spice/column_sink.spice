@@ -12,16 +12,11 @@ XMCOL4 COL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3
 XMCOL5 COL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
 
 * bias the comparator tails, ten units
-XMTBIAS1 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 10 uA keeps the tail diode wide enough to match
+XMTBIAS1 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 5 uA for the tail diode
 XMTBIAS2 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
 XMTBIAS3 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
 XMTBIAS4 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
 XMTBIAS5 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
-XMTBIAS6 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
-XMTBIAS7 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
-XMTBIAS8 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
-XMTBIAS9 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
-XMTBIAS10 TBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3
 
 * add the wire load (estimate)
 CIBIAS IBIAS VSS 10f $ estimate, gate line across the sixteen units

@@ -11,7 +11,7 @@
 * schematic with 35 fF of wiring estimate on D1 and D2, no mismatch; +107 mV with lvt halves).
 * The lvt PMOS has no model under L=0.35.
 * Bits 0 to 2 and the half step are pairs of equal width whose lengths differ by whole units of
-* 0.055 um, all inside one model bin (L from 0.5 to 1 um), so a step is a difference of gate
+* 0.05 um, all inside one model bin (L from 0.5 to 1 um), so a step is a difference of gate
 * area alone. Bit 0 is two one-unit pairs switched together and the half step is one.
 * Bits 3 to 5 swing one, two and four identical members between D1 and D2. Each swung member
 * has an empty partner node behind the opposite gates, so D1 and D2 always see the same number
@@ -25,7 +25,7 @@ XINV0N bit_n0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XINV0P bit_n0 TRIM0 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVB0N bit0 bit_n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVB0P bit0 bit_n0 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE0A VSS large0a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.555 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ one unit longer than the small member
+XLARGE0A VSS large0a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.55 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ one unit longer than the small member
 XSMALL0A VSS small0a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ common base of every pair, W below the 0.55 bin edge
 XSW0AAN large0a bit0 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ every switch alike
 XSW0AAP large0a bit_n0 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,7 +35,7 @@ XSW0ACN small0a bit0 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XSW0ACP small0a bit_n0 D2 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW0ADN small0a bit_n0 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW0ADP small0a bit0 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLARGE0B VSS large0b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.555 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XLARGE0B VSS large0b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.55 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSMALL0B VSS small0b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW0BAN large0b bit0 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW0BAP large0b bit_n0 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,7 +51,7 @@ XINV1N bit_n1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XINV1P bit_n1 TRIM1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVB1N bit1 bit_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVB1P bit1 bit_n1 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE1 VSS large1 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.72 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ four units
+XLARGE1 VSS large1 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.7 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ four units
 XSMALL1 VSS small1 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW1AN large1 bit1 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW1AP large1 bit_n1 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,7 +67,7 @@ XINV2N bit_n2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XINV2P bit_n2 TRIM2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVB2N bit2 bit_n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVB2P bit2 bit_n2 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGE2 VSS large2 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.94 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ eight units
+XLARGE2 VSS large2 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.9 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ eight units
 XSMALL2 VSS small2 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW2AN large2 bit2 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW2AP large2 bit_n2 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,7 +83,7 @@ XINV3N bit_n3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XINV3P bit_n3 TRIM3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVB3N bit3 bit_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVB3P bit3 bit_n3 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSWING3 VSS swing3 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.87 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ near eight bit-0 steps, so each carry steps by about one
+XSWING3 VSS swing3 VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.93 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ near eight bit-0 steps, so each carry steps by about one
 XSW3AN swing3 bit3 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW3AP swing3 bit_n3 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW3BN swing3 bit_n3 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,7 +98,7 @@ XINV4N bit_n4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XINV4P bit_n4 TRIM4 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVB4N bit4 bit_n4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVB4P bit4 bit_n4 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSWING4A VSS swing4a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.87 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSWING4A VSS swing4a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.93 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW4AAN swing4a bit4 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW4AAP swing4a bit_n4 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW4ABN swing4a bit_n4 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -107,7 +107,7 @@ XSW4ACN empty4a bit4 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XSW4ACP empty4a bit_n4 D2 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW4ADN empty4a bit_n4 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW4ADP empty4a bit4 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSWING4B VSS swing4b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.87 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSWING4B VSS swing4b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.93 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW4BAN swing4b bit4 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW4BAP swing4b bit_n4 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW4BBN swing4b bit_n4 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -122,7 +122,7 @@ XINV5N bit_n5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XINV5P bit_n5 TRIM5 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVB5N bit5 bit_n5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVB5P bit5 bit_n5 VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSWING5A VSS swing5a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.87 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSWING5A VSS swing5a VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.93 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW5AAN swing5a bit5 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5AAP swing5a bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5ABN swing5a bit_n5 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,7 +131,7 @@ XSW5ACN empty5a bit5 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XSW5ACP empty5a bit_n5 D2 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5ADN empty5a bit_n5 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5ADP empty5a bit5 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSWING5B VSS swing5b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.87 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSWING5B VSS swing5b VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.93 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW5BAN swing5b bit5 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5BAP swing5b bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5BBN swing5b bit_n5 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -140,7 +140,7 @@ XSW5BCN empty5b bit5 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XSW5BCP empty5b bit_n5 D2 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5BDN empty5b bit_n5 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5BDP empty5b bit5 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSWING5C VSS swing5c VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.87 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSWING5C VSS swing5c VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.93 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW5CAN swing5c bit5 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5CAP swing5c bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5CBN swing5c bit_n5 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -149,7 +149,7 @@ XSW5CCN empty5c bit5 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 
 XSW5CCP empty5c bit_n5 D2 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5CDN empty5c bit_n5 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5CDP empty5c bit5 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSWING5D VSS swing5d VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.87 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XSWING5D VSS swing5d VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.93 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSW5DAN swing5d bit5 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5DAP swing5d bit_n5 D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW5DBN swing5d bit_n5 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,7 +169,7 @@ XINVSN search_n SEARCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XINVSP search_n SEARCH VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XINVSBN search_on search_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINVSBP search_on search_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XLARGEH VSS largeh VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.555 ad=0.158 as=0.158 pd=1.67 ps=1.67
+XLARGEH VSS largeh VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.55 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSMALLH VSS smallh VSS VSS sky130_fd_pr__pfet_01v8 w=0.545 l=0.5 ad=0.158 as=0.158 pd=1.67 ps=1.67
 XSWHAN largeh search_n D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSWHAP largeh search_on D1 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

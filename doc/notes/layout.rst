@@ -19,11 +19,14 @@ All diffusions of a row end at one height and metal 1 lands at the top end of ea
 Above each row runs a channel of horizontal met2 tracks, 0.14 um wide on a 0.46 um pitch with a
 landing pad at each via. Every contact rises on its own met1 stripe to the track of its net, and
 nets whose spans do not overlap share a track. A net found in several channels is joined by a
-vertical met3 spine. Twin nets (D1 and D2, ramp_p and ramp_n, INP and INN) get the same span, a
-free track on each side, spines side by side, and an order that alternates from channel to
-channel. Nets with more stripes than any twin take the lowest tracks, so that their stripes cross
-no twin. The common sources of the input quads are joined by an li1 rail under their row, and
-only one of their stripes rises to the channel.
+vertical met3 spine, which keeps clear only of the spines and capacitor legs that share its
+channels, so that a spine between two channels stays near its own pins. A spine that passes the
+latch tile keeps to the tile's ends, because over the tile it couples into OUTP and OUTN.
+Twin nets (D1 and D2, ramp_p and ramp_n, INP and INN) get the same span, a free track on each
+side, spines side by side, and an order that alternates from channel to channel. Nets with more stripes than any twin take the lowest tracks, so that their stripes cross
+no twin, and among them the net with the most stripes goes lowest. The common sources of the
+input quads are joined by an li1 rail under their row, and only one of their stripes rises to the
+channel, the one at the inner end of each quad (next to the other quad).
 
 Two blocks do not fit this pattern and are drawn as tiles with their own wiring, the latch and
 the trim switches. Both are described below.
@@ -42,8 +45,8 @@ Floorplan
      - Clock buffers, ramp switches and their dummies
    * - comparator
      - 1 (PMOS)
-     - Clock buffers, ramp PMOS switches in wells on RAMPP and RAMPN, bias diode, tails, tail
-       switches, source keepers
+     - Clock buffers, ramp PMOS switches in wells on RAMPP and RAMPN, then tail A, its switch and
+       keeper, the keeper and switch of B and tail B, then the bias diode and its capacitor
    * - comparator
      - 2
      - Latch tile
@@ -58,7 +61,7 @@ Floorplan
      - 1 and 2
      - Control inverters, NMOS then PMOS
 
-The comparator measures 55.2 um by 88.0 um (4807 um2) and the trim array 64.7 um by 22.2 um
+The comparator measures 55.2 um by 86.2 um (4706 um2) and the trim array 64.7 um by 22.2 um
 (1399 um2).
 
 Trim switch tiles
@@ -74,8 +77,11 @@ The gates are cut between the rows and joined by four poly bars in the gap, the 
 row and the outer pair. The bars land on four met1 lines that run along the tiles of one bit, and
 a met2 riser at each end of the run joins bit and bit_n to the channel above. The left member's
 columns are joined on one met1 line above the PMOS and the right member's on another, and each
-member's gate drops to its line. An empty node (bits 3 to 5) gets the same gate poly and contact
-as the member it stands against, without diffusion.
+member's gate drops to its line. Both member gates of a tile start at the lower of the two lines,
+so the two nodes carry the same poly run and differ only by the width of their gates. An empty
+node (bits 3 to 5) gets the same gate poly and contact as the member it stands against, ending
+where that member's diffusion begins. Every gate is drawn at exactly its netlist length, with its
+left edge on the grid.
 
 D1 and D2 run once along the whole row on two met1 buses below the NMOS, 0.14 um wide on centres
 1.1 um apart. The D1 columns cross the D2 bus to reach theirs. The D2 columns run 0.6 um past their bus,
@@ -100,7 +106,8 @@ OUTP and OUTN run on two met1 lines in the gap between NMOS and PMOS and swap pl
 centre, so each output spends half its length next to the NMOS and half next to the PMOS. Before
 the swap the two polarities of the core bench decided in 2.69 and 2.85 ns, after it in 2.82 and
 2.80 ns (ss_cold, extracted, no mismatch). The outputs never enter a channel and are labelled on
-their lines. Only D1, D2, clkb and VSS rise to the channel above.
+their lines. D1, D2 and VSS rise to the channel above. The clocked chains' gate bars lie at
+the bottom of the tile, so clkb drops from each bar on a short met3 leg to the channel below.
 
 Matching
 --------
@@ -108,7 +115,7 @@ Matching
 Each input quad is two rows of four units (A B B A over B A A B), so the centroid of every input
 falls on the quad's centre. A dummy unit of the same size stands at each row end, with its gate,
 drain and source on the quad's well net, and LVS drops it as a shorted dummy. The trim pairs sit
-side by side in their tile, and the two member nodes of a tile have mirror-image wiring.
+side by side in their tile, and the two member nodes of a tile have the same gate run.
 
 What extraction adds
 --------------------
@@ -123,34 +130,106 @@ The figures below come from ``signoff extract signoff/comparator.toml comparator
      - Comparator (fF)
      - Trim (fF)
    * - D1
-     - 22.36
+     - 22.15
      - 14.76
    * - D2
-     - 22.59
-     - 14.56
+     - 22.37
+     - 14.58
    * - OUTP
-     - 5.10
+     - 5.04
      -
    * - OUTN
-     - 5.08
+     - 5.01
      -
    * - INP
-     - 14.42
+     - 14.31
      -
    * - INN
-     - 13.91
+     - 14.32
      -
    * - ramp_p
-     - 53.48
+     - 53.10
      -
    * - ramp_n
-     - 53.14
+     - 53.30
+     -
+   * - clkb
+     - 18.96
+     -
+   * - clkd
+     - 11.95
+     -
+   * - clke
+     - 8.81
+     -
+   * - source_a
+     - 68.20
+     -
+   * - source_b
+     - 65.21
+     -
+   * - tail_a
+     - 9.61
+     -
+   * - tail_b
+     - 9.02
      -
 
-Each member node of the trim array carries 1.9 to 2.3 fF (large1 2.15, small1 1.96, large2 2.24,
-small2 1.96, swing3 2.21, empty3 2.14 fF). A longer member carries more, through its longer gate
-poly. OUTP and OUTN see clkb through 0.11 fF each. The common sources carry 73.7 fF (source_a) and
-66.7 fF (source_b).
+OUTP and OUTN see clkb through 0.059 and 0.070 fF. Of each common source, 45 to 46 fF is a
+single capacitance to VSS, which includes its quad's n-well.
+
+The step of a trim bit is the difference between its two member nodes, so wiring that one node
+carries and the other does not adds to that bit. The table gives the large (or swung) node against
+the small (or empty) one, as a mean over the tiles of the bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Lengths (um)
+     - Large or swung (fF)
+     - Small or empty (fF)
+     - Difference (fF)
+   * - 0
+     - 0.555 and 0.5
+     - 2.064
+     - 2.028
+     - 0.035
+   * - half step
+     - 0.555 and 0.5
+     - 2.080
+     - 2.054
+     - 0.026
+   * - 1
+     - 0.72 and 0.5
+     - 2.156
+     - 2.069
+     - 0.087
+   * - 2
+     - 0.94 and 0.5
+     - 2.251
+     - 2.075
+     - 0.176
+   * - 3
+     - 0.87, empty
+     - 2.227
+     - 2.123
+     - 0.104
+   * - 4
+     - 0.87, empty
+     - 2.187
+     - 2.092
+     - 0.095
+   * - 5
+     - 0.87, empty
+     - 2.175
+     - 2.075
+     - 0.100
+
+The pairs differ by 0.4 fF per um of length difference, which comes with the wider gate poly.
+A swung member and its empty node differ by 0.056 fF in a tile that stands between two tiles.
+The rest, up to 0.14 fF, is found in tiles beside a tap column, where one node faces the tap and
+the other the next tile's member.
 
 Decision time
 -------------
@@ -167,24 +246,26 @@ at mid scale.
      - Trip from VCM, extracted (mV)
      - Trip from VCM, schematic (mV)
    * - tt
-     - 1.79
-     - 1.13
-     - 4.7
-     - -0.8
-   * - ss_cold
-     - 2.82
-     - 1.82
-     - 4.0
+     - 1.88
+     - 1.34
+     - -1.1
      - -0.6
+   * - ss_cold
+     - 3.29
+     - 2.14
+     - 1.2
+     - -1.2
    * - ff_hot
-     - 1.43
-     - 0.91
-     - 4.5
-     - -1.3
+     - 1.37
+     - 0.99
+     - 6.2
+     - -1.1
 
-The row core_decision_time (at most 3.5 ns) is met at ss_cold. Most of the remaining loss is
-still on D1 and D2. In a diagnostic run of the ss_cold deck with the wiring of D1, D2, OUTP and
-OUTN taken out of both extracted netlists, the decision took 2.20 ns instead of 2.77 ns, and with
+The row core_decision_time (at most 3.5 ns) is met at ss_cold, with 0.21 ns to spare. The
+layout before the clock and source changes gave 3.44 ns and a trip of 3.4 mV on the same
+netlist (core bench, ss_cold, extracted, no mismatch), and 2.82 ns on the netlist before its
+bias and keeper changes. The figures of the rest of this section come from those earlier
+states. In a diagnostic run of the ss_cold deck with the wiring of D1, D2, OUTP and OUTN taken out of both extracted netlists, the decision took 2.20 ns instead of 2.77 ns, and with
 all comparator wiring taken out 2.01 ns (an earlier state of this layout, D1 at 26.4 fF in the
 comparator). The macro's decision bench at ss_cold (comparator and trim extracted, the other blocks
 schematic, no mismatch) gives 3.27 ns and a trip memory of 0.94 mV, against 2.20 ns and 0.27 mV on
@@ -197,9 +278,10 @@ comparator arrangement, with the latch halves between the quads, drawn with the 
 trim tiles, gives 3.79 ns and 1.22 mV in the same bench.
 
 The macro's trim bench at tt (comparator and trim extracted, the other blocks schematic, no
-mismatch) gives spans of 37.1 mV down and 37.7 mV up, a bit-0 step of 1.19 mV, a gap of 0 bit-0
-steps, a half step of 0.45 bit-0 steps and a worst carry step of -0.95 bit-0 steps. The trim bench
-at the other corners was not run on this layout.
+mismatch) gives spans of 37.2 mV down and 36.4 mV up, a bit-0 step of 1.38 mV against an average
+step of 1.17 mV, steps of 2.83, 5.10 and 9.31 mV for bits 1 to 3, a gap of 0.05 bit-0 steps, a
+half step of 0.46 bit-0 steps and a worst carry step of -0.37 bit-0 steps (into bit 3). The trim
+bench at the other corners was not run on this layout.
 
 Layout history
 --------------
@@ -246,3 +328,44 @@ The comparator's latch and routing went through these steps.
    source_a from 102.4 to 74.4 fF.
 #. Tracks 0.14 um wide. D1 22.37 and D2 22.56 fF.
 #. The output lines swapped at the centre of the latch tile, OUTP 5.10 and OUTN 5.08 fF.
+
+The trim member nodes were balanced in these steps.
+
+#. Each member gate started at its own join line, so the large node's gate ran 0.55 um further
+   than the small node's. The large node carried 0.13 fF more at bit 0 and the half step,
+   0.19 fF at bit 1 and 0.28 fF at bit 2, a constant of about 0.10 fF on top of 0.4 fF per um
+   of length difference. The trim bench at tt gave a bit-0 step of 2.1 mV against an average
+   step of 1.19 mV.
+#. Both gates from the lower line, the bit-0 and half-step members drawn at exactly 0.555 um
+   instead of 0.56 um. The pairs then differ by 0.031, 0.089, 0.176 and 0.026 fF, but an empty
+   node with the full gate poly carried 0.07 fF more than its swung member, because the empty
+   node's poly over the missing diffusion counts as wiring.
+#. The empty node's poly ending where the member's diffusion begins, so a swung node carries
+   0.06 to 0.14 fF more than its empty node (kept). The trim bench at tt gives a bit-0 step of
+   1.38 mV against an average of 1.17 mV and a worst carry of -0.37 bit-0 steps.
+
+The comparator's clock and common-source wiring went through these steps. The clock sum is
+clkb, clkd and clke together, 61.09 fF at the start, with source_a at 73.7 and source_b at
+66.7 fF.
+
+#. Spines kept clear only of what shares their channels. The clkd and clke spines moved from
+   29.7 and 34.7 um to beside their pins and the clock sum fell to 50.36 fF, but the clkb spine
+   then crossed the latch tile, OUTP and OUTN rose to 5.14 and 5.12 fF and clkb coupled 0.16 fF
+   into each.
+#. Each spine at the place that needs the least met2. D1 and D2 rose to 22.63 and 22.85 fF, so
+   it was dropped. A second try after step 7 put the common-source spines at 27.6 and 28.6 um
+   and raised source_a and source_b to 71.4 and 66.5 fF, and was dropped as well.
+#. Spines that pass the latch tile kept to its ends. Clock sum 48.42 fF, OUTP 5.07 and
+   OUTN 5.05 fF.
+#. Tail A, its switch and keeper, then the keeper, switch and tail of B, moved next to the ramp
+   switches, with the bias diode after them. clkb 25.34 fF, source_a 68.86 and source_b
+   62.93 fF, but D1 22.63 and D2 22.75 fF.
+#. The common-source riser of each quad at its inner end. D1 22.37 and D2 22.46 fF,
+   source_a 68.33 and source_b 65.28 fF.
+#. The net with the most stripes on the lowest track. Clock sum 45.15 fF.
+#. The clocked chains' clkb taken down to the channel below the latch tile instead of up
+   through it. clkb 18.96 fF, clock sum 39.72 fF, D1 22.15 and D2 22.37 fF, and the reset
+   clock's coupling into OUTP and OUTN 0.059 and 0.070 fF (kept).
+#. The clock buffers between the ramp switches. The ramp switches' gate contacts are at their
+   left ends, so the clock sum rose to 40.46 fF and ramp_p and ramp_n to 54.3 and 54.9 fF, and it
+   was dropped.
