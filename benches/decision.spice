@@ -56,8 +56,8 @@ xdout_load dout 0 0 vlogic vlogic dout_b sky130_fd_sc_hd__inv_1
 * A copy of each tail device sits outside the macro with its gate on TBIAS and its drain held
 * at the tail node through a unity buffer, so its saturation voltage can be read from the
 * same instance name in the schematic and the extracted netlist.
-xreplica_a replica_a xdut.tbias vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xreplica_b replica_b xdut.tbias vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xreplica_a replica_a xdut.tbias vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=20
+xreplica_b replica_b xdut.tbias vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=20
 ereplica_a replica_a 0 xdut.xcomp.tail_a 0 1
 ereplica_b replica_b 0 xdut.xcomp.tail_b 0 1
 

@@ -31,7 +31,7 @@ rrampn rampn_source rampn 300
 * nothing and its drain at a saturated level, turns TBIAS into the current it sets in a tail.
 ereplica_gate replica_gate 0 xdut.tbias 0 1
 vreplica_drain replica_drain 0 {vdd - 0.4}
-xreplica replica_drain replica_gate vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xreplica replica_drain replica_gate vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=20
 
 .include $ROOT/benches/test_mode.spice
 

@@ -1143,7 +1143,8 @@ def comparator_rows(devices):
             "XCLKBN", "XCLKDN", "XCLKEN", "XSRPN", "XDRPN", "XDRNN", "XSRNN"]},
         {"kind": "p", "finger": 5.0, "items": [
             "XCLKBP", "XCLKDP", "XCLKEP", "XSRPP", "XDRPP", "XDRNP", "XSRNP",
-            "XTAILA", "XSWA", "XKEEPA", "XKEEPB", "XSWB", "XTAILB", "XBIAS", "XBIASCAP"],
+            "XTAILA/2", "XTAILA/2", "XSWA", "XKEEPA", "XKEEPB", "XSWB", "XTAILB/2", "XTAILB/2",
+            "XBIAS", "XBIASCAP"],
          "match": {"XTAILA": "XBIAS", "XTAILB": "XBIAS"}},
         latch_devices(devices),
     ]

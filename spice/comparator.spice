@@ -11,7 +11,7 @@ XCLKEN clke clkd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XCLKEP clke clkd VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias diode
-XBIAS TBIAS TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 5 uA, one finger of the tails' width
+XBIAS TBIAS TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 5 uA, one finger of the tails' width, L=0.7 for about 8 mV of sigma
 XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds TBIAS against the tail drains' coupling
 
 * Sample the ramp
@@ -43,9 +43,11 @@ XCRN ramp_n VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ matches XCRP
 * The tail gates stay on TBIAS and a switch below each tail closes for evaluation. A gate that
 * swings with the clock dumps its charge into TBIAS, whose level then follows the corner.
 * Each tail is drawn as twenty fingers of the diode's 2.5 um, so that the mirror's devices
-* have one width.
-XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 100 uA
-XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 100 uA
+* have one width. At L=0.35 ten fingers of 5 um carried 16 times the diode's current at ss_cold
+* and 23 times at ff_hot, and the diode's threshold sigma was 11.6 mV. L=0.7 restores the
+* diode's area and the tails' output resistance.
+XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 100 uA
+XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 100 uA
 XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W=20 cost 6 uW more in the clock buffer for 17 mV more tail margin
 XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -56,8 +58,8 @@ XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.
 * memory in the decision bench at ss_cold, schematic). With the drawn wiring, 2 uA keepers and
 * minimum ones gave the same memory (0.94 and 0.95 mV, decision bench at ss_cold, extracted),
 * and the minimum device saves 3.6 uW (column bench at tt, extracted).
-XKEEPA source_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 1 uA, flows whenever the comparator rests
-XKEEPB source_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKEEPA source_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA, flows whenever the comparator rests
+XKEEPB source_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Input quads
 * Each input is four units of W=8 drawn as two fingers; lvt keeps the tails saturated with gates at 0.9 V at ss_cold.
