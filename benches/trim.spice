@@ -100,11 +100,11 @@ save v(dout) v(vdd)
 * Bisect twelve trip levels at once
 echo "trim: bisecting twelve codes"
 let pairs = 12
-let low = vector(pairs) * 0 + 0.84
-let high = vector(pairs) * 0 + 0.96
+let low = vector(pairs) * 0 + 0.82
+let high = vector(pairs) * 0 + 0.98
 let valid = 1
 let step = 0
-while step < 14
+while step < 15
   let middle = (low + high) / 2
   let pair = 0
   while pair < pairs
@@ -149,14 +149,14 @@ while step < 14
   let high = up * high + (1 - up) * middle
   destroy all
   let step = step + 1
-  echo "trim: step $&step of 14"
+  echo "trim: step $&step of 15"
 end
 
 * Reject a trip point pinned to the window's edge
 * Such a bisection never saw both decisions, so its level is the window's, not the trip's.
 let pair = 0
 while pair < pairs
-  if low[pair] le 0.84 + 1e-4 or high[pair] ge 0.96 - 1e-4
+  if low[pair] le 0.82 + 1e-4 or high[pair] ge 0.98 - 1e-4
     let valid = 0
     echo "trim: error, pair $&pair never changed its decision inside the window"
   end

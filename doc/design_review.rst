@@ -387,3 +387,88 @@ tolerance of 1e-6 and 16 bisection steps, so the row's zero is not a rounding ar
 keepers leave no node floating and do not move the trip; SEARCH is high for exactly six edges and
 TRIM moves only in reset in the offset and column benches; and the NAND latch settles to the right
 state after a 50 uV decision at ss_cold.
+
+Review of the drawn core in the macro
+-------------------------------------
+
+Once the macro's benches ran on the extracted comparator and trim array, a second reviewer who
+had no part in the work read the changed trim array, comparator, bias branch, layout script and
+benches, and ran the trim, offset, decision and tail benches on the extraction (one corner at a
+time, no mismatch unless stated), with private copies of some decks. The findings and their
+state are below. The figures in the last column are from the runs named there, on the netlist
+of the commit that carries this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The extracted trim array was neither binary nor monotonic: at ff_hot bit 3 was 3.9 bit-0
+       steps and the carries into bits 3 to 5 read -1.12, -0.67 and -1.05 steps. The bit-0 large
+       members were drawn at L=0.56 against 0.555, and each large member node carried 0.10 to
+       0.28 fF more wiring than its small partner.
+     - high
+     - Every member is drawn at its netlist length, and the pair nodes are wired alike (large
+       minus small now 0.035, 0.026, 0.087 and 0.176 fF for bit 0, the half step, bit 1 and bit
+       2, which is what the longer gate itself adds). The unit length step went back to 0.05 um
+       and the swung members to L=0.93.
+     - Own rows trim_gap and trim_carry_step over ten samples at every corner (pending).
+   * - W2
+     - The trim bench and the offset bench disagree on one bit-0 step. At ff_hot the trim bench
+       read 2.32 mV for the step from code 34 to 35, while the offset bench's trips at codes 33
+       to 35 gave steps of 1.54 and 1.35 mV. The trim bench drives the inputs and takes its
+       priors 80 mV away, where a conversion's held nodes float and its priors lie one ramp step
+       away.
+     - high
+     - Not resolved. Which bench is off was not found.
+     - Listed in signoff/pending (trim_bench_setup).
+   * - W3
+     - The tails were drawn as ten fingers of 5 um against a 2.5 um diode, and carried 16 times
+       the diode's current at ss_cold and 23 times at ff_hot instead of 20. The decision bench
+       at ss_cold read 3.80 ns.
+     - high
+     - The tails are drawn in fingers of the diode's width, and the diode and tails are at L=0.7.
+     - Row decision_time; tail bench.
+   * - W4
+     - The W=2.5, L=0.35 diode has 11.6 mV of threshold sigma against 8.2 mV at W=5, which undid
+       the fix of R3.8. A 3-sigma diode gave 5.10 ns at ss_cold.
+     - high
+     - The diode is at L=0.7, which restores its area.
+     - The make target decision_mismatch (its record predates this change; pending
+       records_rerun).
+   * - W5
+     - signoff/pending did not match the extracted runs (decision_time at 3.80 ns was not listed,
+       and reasons still quoted schematic figures).
+     - medium
+     - Rewritten from the runs of this netlist.
+     - The CI run's verdict.
+   * - W6
+     - A reversal at the carries of bits 1 and 2 gates nothing: the trim bench prints
+       ``monotonic``, but no row holds it.
+     - medium
+     - Own row trim_monotonic holds ``monotonic`` at 1 over ten samples at every corner.
+     - Own row trim_monotonic.
+   * - W7
+     - No row holds the tails in saturation, although the decision bench prints their margin.
+     - medium
+     - Own row tail_saturation holds the decision bench's tail margin above zero at every
+       corner. The current's sensitivity to the tail's voltage is not gated.
+     - Own row tail_saturation.
+   * - W8
+     - The keeper comment said under 1 uA where the keeper carried 1.67 uA at ff_hot (at L=0.35).
+       signoff sim prints "met on the schematic" for rows whose comparator and trim were
+       simulated from their extraction, although its netlist line names them correctly.
+     - low
+     - The comment was corrected. The tool's wording is not the project's to change.
+     - Reading.
+
+The reviewer also found these sound: every trim member node always has one conducting gate, so
+none floats, and an off lvt gate at ff_hot leaks only attocoulombs over a decision; the worst
+transmission-gate margin is 109 mV at ss_cold, 327 mV at tt and 566 mV at ff_hot; tail_change is
+0.035 % at ss_cold; and the decision bench's trip search stops, rather than passing, when a
+measurement fails or the trip lies outside its window.

@@ -61,8 +61,10 @@ Floorplan
      - 1 and 2
      - Control inverters, NMOS then PMOS
 
-The comparator measures 55.2 um by 86.2 um (4706 um2) and the trim array 64.7 um by 22.2 um
-(1399 um2).
+The comparator measures 87.5 um by 86.2 um (7480 um2 as signoff measures it) and the trim array 64.7 um by 22.2 um
+(1399 um2). The tail mirror at L=0.7, with each tail drawn in two halves of ten fingers of the
+diode's 2.5 um (the placement names them ``XTAILA/2``), made the comparator 32 um wider than the
+55.2 um of the pass before it.
 
 Trim switch tiles
 -----------------
@@ -130,10 +132,10 @@ The figures below come from ``signoff extract signoff/comparator.toml comparator
      - Comparator (fF)
      - Trim (fF)
    * - D1
-     - 22.15
+     - 22.00
      - 14.76
    * - D2
-     - 22.37
+     - 22.22
      - 14.58
    * - OUTP
      - 5.04
@@ -142,19 +144,19 @@ The figures below come from ``signoff extract signoff/comparator.toml comparator
      - 5.01
      -
    * - INP
-     - 14.31
+     - 14.27
      -
    * - INN
-     - 14.32
+     - 14.11
      -
    * - ramp_p
-     - 53.10
+     - 53.06
      -
    * - ramp_n
-     - 53.30
+     - 53.12
      -
    * - clkb
-     - 18.96
+     - 21.08
      -
    * - clkd
      - 11.95
@@ -163,16 +165,16 @@ The figures below come from ``signoff extract signoff/comparator.toml comparator
      - 8.81
      -
    * - source_a
-     - 68.20
+     - 71.43
      -
    * - source_b
-     - 65.21
+     - 69.62
      -
    * - tail_a
-     - 9.61
+     - 13.02
      -
    * - tail_b
-     - 9.02
+     - 12.93
      -
 
 OUTP and OUTN see clkb through 0.059 and 0.070 fF. Of each common source, 45 to 46 fF is a

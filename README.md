@@ -21,25 +21,24 @@ switches are g5v0d10v5 devices on 3.3 V, and the rest runs on 1.8 V, from -20 to
 
 The comparator samples RAMPP and RAMPN onto 520 fF in each reset, so the ramp-side gates float
 during evaluation as the held inputs do. Each tail is a PMOS current source whose gate stays on
-TBIAS, with a clocked switch below it, and a 2 uA keeper from TBIAS holds each pair's source in
+TBIAS, with a clocked switch below it, and a keeper of about 1 uA from TBIAS holds each pair's source in
 reset. Each comparator output drives one inverter into a NAND latch, so the load on OUTP and OUTN
 does not depend on the last decision. The trim members are PMOS gates in accumulation that reach
-D1 or D2 through transmission gates. The trim search updates TRIM on the falling edge of CLK,
+D1 or D2 through low-threshold transmission gates. The trim search updates TRIM on the falling edge of CLK,
 while the comparator is in reset, and holds the half-step element on SEARCH during its six
 decisions so that the search rounds. A few dummy clock cycles run before the search and before
 the ramp, so the held common mode is settled when the decisions count.
 
 The comparator and the trim array are drawn by a klayout.db script with common-centroid input
-quads. Both cells pass DRC and LVS in their own sign-off configuration, but their extracted
-netlists do not yet meet the macro's rows (see Results), so the macro's benches still simulate
-the schematics of every block.
+quads, and the macro's benches simulate their extracted netlists (capacitance only). The other
+blocks are simulated from their schematics, with estimated wire loads between blocks.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | COL | in | 3.3 V analog | Column line from the pixel array |
-| IBIAS | in | 1 uA | Reference current for the column sink (5 uA) and the comparator tails (10 uA bias branch) |
+| IBIAS | in | 1 uA | Reference current for the column sink (5 uA) and the comparator tails (5 uA bias branch) |
 | VCM | in | 0.9 V | Common mode for AZ, TM and RAMPN |
 | RAMPP, RAMPN | in | 0.4 to 0.9 V | Ramp pair, 128 steps of 0.5 V / 128 on RAMPP, RAMPN at VCM, changing while CLK is low |
 | CLK | in | 1.8 V | Comparator clock, 100 MHz, evaluation while high, running only for the search and the ramp |
