@@ -4,21 +4,23 @@
 * Members and switches
 * Every member is a pfet_01v8 gate over an n-well tied to VSS, so it sits in accumulation and
 * its capacitance stays flat from about 0.5 V to beyond the first-stage level at the output
-* split (1.35 V at ss_cold). An inverted lvt member with its well on VDD18 leaves inversion near
+* split (1.24 to 1.46 V). An inverted lvt member with its well on VDD18 leaves inversion near
 * 0.9 V at ss_cold. Each member reaches D1 or D2 through a transmission gate driven from bit and
 * bit_n. Both halves are lvt, because the standard minimum gate left a band near 0.85 V at
-* ss_cold where neither half conducted (gate margin -143 mV in the trim bench at ss_cold,
-* schematic with 35 fF of wiring estimate on D1 and D2, no mismatch; +107 mV with lvt halves).
-* The lvt PMOS has no model under L=0.35.
+* ss_cold where neither half conducted (gate margin -143 mV). With lvt halves the worst margin
+* over the swing is 112 mV at ss_cold, 325 mV at tt and 567 mV at ff_hot. The lvt PMOS has no
+* model under L=0.35.
 * Bits 0 to 2 and the half step are pairs of equal width whose lengths differ by whole units of
 * 0.05 um, all inside one model bin (L from 0.5 to 1 um), so a step is a difference of gate
-* area alone. Bit 0 is two one-unit pairs switched together and the half step is one.
+* area. Bit 0 is two one-unit pairs switched together and the half step is one.
 * Bits 3 to 5 swing one, two and four identical members between D1 and D2. Each swung member
 * has an empty partner node behind the opposite gates, so D1 and D2 always see the same number
-* of conducting gates. A swung member weighs close to eight bit-0 steps, so every carry
-* (7 to 8, 15 to 16, 31 to 32) moves the trip by close to one step (0.81 to 0.82 bit-0 steps at
-* ss_cold and ff_hot in the run above). At 0.655 um the members weighed 7.0 steps and every
-* carry stepped back by half a step.
+* of conducting gates. A swung member weighs close to eight bit-0 steps, so the carries into
+* bits 3 to 5 step by 0.79, 1.42 and 0.92 bit-0 steps at tt, 1.29, 1.88 and 1.36 at ss_cold and
+* 0.56, 1.31 and 0.56 at ff_hot. At 0.655 um the members weighed 7.0 steps on the schematic, and
+* every carry stepped back by half a step.
+* Figures are from the trim bench without mismatch, on the extracted comparator and trim array,
+* except the -143 mV and the 7.0 steps, which came from the schematic.
 
 * Bit 0
 XINV0N bit_n0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

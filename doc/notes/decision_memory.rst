@@ -154,3 +154,13 @@ Every mismatch sample now gives its figures. The ten samples of the decision_mis
 of seeds 30001 to 30010 and 70001 to 70010 had trips from -12.4 to 11.8 mV (decision bench,
 ss_cold, schematic, the two draws before the trim gates became lvt). A schematic run
 at ss_cold takes 90 s where it took 61 s, most of it for the tighter tolerance.
+
+On the final drawn core (bias branch at 5 uA, tail mirror at L=0.7, minimum keepers) the bench
+reads a memory of 0.75 mV at ss_cold and 0 at ff_hot, with a decision time of 2.85 and 1.78 ns
+(decision bench, no mismatch, comparator and trim array extracted). Keepers of 2 uA and of
+minimum size gave 0.94 and 0.95 mV on the drawn core before the mirror change, and output reset
+and MA, MB devices of W=2 gave 0.42 against 0.44 mV with estimates of the drawn wiring on the
+schematic, so neither the pair sources' level nor the reset of D1 and D2 carries this memory.
+With all of the comparator's wiring taken out of its extraction the memory fell to 0.52 mV, and
+with only the couplings from D1, D2 and the outputs onto the held nodes taken out it stayed at
+0.91 mV, so part of it comes with the drawn wiring and part with the circuit.

@@ -144,6 +144,22 @@ mismatch, on Magic's extraction of both cells, read spans of 23.4 and 20.7 mV (b
 rows), a bit-0 step of 0.53 mV, a half step of 1.36 bit-0 steps, a worst carry step of 3.86 and
 a mid-code offset of -6.6 mV, with a worst gate margin of 25.7 mV.
 
+Low-threshold gates
+-------------------
+
+The dead band at ss_cold stayed while the gates were standard devices. With estimates of the drawn
+wiring added to the schematic (35 fF on each of D1 and D2), the trim bench at ss_cold read a worst
+gate margin of -143 mV at 856 mV. Lvt NMOS halves alone raised it to -63 mV. With both halves lvt
+(the PMOS at L=0.35, the shortest that the kit models) it read +107 mV, and the spans rose from
+29.7 and 25.9 mV to 36.1 and 30.8 mV, because the gates' channel now conducts through the whole
+decision. Over ten mismatch samples at ss_cold (that netlist, with units of 0.055 um and swung
+members of L=0.87) the smallest margin was 88 mV.
+
+On the extracted comparator and trim array the worst margin over the swing reads 112 mV at
+ss_cold, 325 mV at tt and 567 mV at ff_hot without mismatch, and it stays above 88 mV over the
+mismatch samples of every corner (trim bench, extracted). The row trim_margin is met there. The
+half step, gap, carry and monotonic rows still follow the gates' mismatch, as before.
+
 Rows
 ----
 
