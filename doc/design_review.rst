@@ -188,8 +188,10 @@ concrete cases, on the schematic. Its findings and their state are listed below.
        trimmed.
      - medium
      - Still open. Tails and diode at L=0.7 were tried and moved the 90 % trip error at ss_cold
-       from -2.23 to -2.13 mV only, so this is not the main term of that error.
-     - Row codes at 90 %. The make target with codes over mismatch seeds is pending.
+       from -2.23 to -2.13 mV only, so this is not the main term of that error. With the drawn
+       core and the tail mirror at L=0.7, which leaves the tails 4 mV over their saturation
+       voltage at ss_cold, the 90 % code at ss_cold reads 1.36 LSB (column bench, extracted).
+     - Row codes at 90 %, pending. The make target with codes over mismatch seeds is pending.
    * - R3.8
      - The single W=1 bias diode has about 18 mV of threshold sigma, which moves both tails by
        over 20 %. At +3 sigma the first decision after a rest did not resolve at ss_cold.

@@ -46,9 +46,9 @@ XCRN ramp_n VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ matches XCRP
 * have one width. At L=0.35 ten fingers of 5 um carried 16 times the diode's current at ss_cold
 * and 23 times at ff_hot, and the diode's threshold sigma was 11.6 mV. L=0.7 restores the
 * diode's area and the tails' output resistance.
-XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 100 uA
-XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 100 uA
-XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W=20 cost 6 uW more in the clock buffer for 17 mV more tail margin
+XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 81 uA at ss_cold in the tail bench
+XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 81 uA at ss_cold in the tail bench
+XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W=20 cost 6 uW more in the clock buffer for 17 mV more tail margin, schematic
 XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Hold the pair sources in reset

@@ -248,22 +248,25 @@ at mid scale.
      - Trip from VCM, extracted (mV)
      - Trip from VCM, schematic (mV)
    * - tt
-     - 1.88
+     - 1.78
      - 1.34
-     - -1.1
+     - 2.6
      - -0.6
    * - ss_cold
-     - 3.29
+     - 2.34
      - 2.14
-     - 1.2
+     - -0.9
      - -1.2
    * - ff_hot
-     - 1.37
+     - 1.40
      - 0.99
-     - 6.2
+     - 5.8
      - -1.1
 
-The row core_decision_time (at most 3.5 ns) is met at ss_cold, with 0.21 ns to spare. The
+The extracted columns come from the CI run of commit 87b1cab (tail mirror at L=0.7), the
+schematic columns from the netlist just before the mirror change (L=0.35 tails in fingers of
+5 um). The row core_decision_time (at most 3.5 ns) is met at
+ss_cold. On that earlier netlist the extracted core read 3.29 ns at ss_cold, and the
 layout before the clock and source changes gave 3.44 ns and a trip of 3.4 mV on the same
 netlist (core bench, ss_cold, extracted, no mismatch), and 2.82 ns on the netlist before its
 bias and keeper changes. The figures of the rest of this section come from those earlier

@@ -156,8 +156,9 @@ decision. Over ten mismatch samples at ss_cold (that netlist, with units of 0.05
 members of L=0.87) the smallest margin was 88 mV.
 
 On the extracted comparator and trim array the worst margin over the swing reads 112 mV at
-ss_cold, 325 mV at tt and 567 mV at ff_hot without mismatch, and it stays above 88 mV over the
-mismatch samples of every corner (trim bench, extracted). The row trim_margin is met there. The
+ss_cold, 325 mV at tt and 567 mV at ff_hot without mismatch, and it stays above 70 mV over the
+mismatch samples of every corner, with 70.9 mV at ss_cold sample 9 (trim bench, extracted, CI
+run of commit 87b1cab). The row trim_margin is met there. The
 half step, gap, carry and monotonic rows still follow the gates' mismatch, as before.
 
 Rows

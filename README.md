@@ -52,48 +52,51 @@ blocks are simulated from their schematics, with estimated wire loads between bl
 
 ## Results
 
-Every figure below was printed by one run, `.ci/run` on a clean clone of commit 771ff30, and each
-is the worst over the corners, levels and mismatch seeds that its row names. The rows of the macro
-(signoff/huacol.toml) simulate the schematics of every block, with junction areas and estimated
-wire loads. core_decision_time comes from the extracted comparator and trim array in their own
-configuration (signoff/comparator.toml), where both cells also pass DRC, LVS and extraction and
-the planted layout fault is caught. None comes from the model, which is not built yet. The limits
-are the specification's, except the own rows. Rows that are not met stand in `signoff/pending`
-with their reason, and so do the parts not built yet.
+Every figure below was printed by one run, `.ci/run` on a clean clone of commit 87b1cab, and each
+is the worst over the corners, levels and mismatch seeds that its row names. The macro's rows
+(signoff/huacol.toml) simulate the extracted comparator and trim array (capacitance only) with
+the schematics of the other blocks, which carry junction areas and estimated wire loads between
+blocks. core_decision_time comes from the same extraction in the drawn core's own configuration
+(signoff/comparator.toml), where both cells also pass DRC, LVS and extraction and the planted
+layout fault is caught. None comes from the model, which is not built yet. The limits are the
+specification's, except the own rows. Rows that are not met stand in `signoff/pending` with their
+reason, and so do the parts not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | model_agreement | at most 1 codes | none | - | not built yet, pending |
-| codes | at least -1, at most 1 LSB | 0.809 LSB | ff_hot level=0.5 | met (schematic) |
-| conversion | at least -1, at most 1 LSB | 0.809 LSB | ff_hot level=0.5 | met (schematic) |
-| conversion_typical | at least -1, at most 1 LSB | 0.226 LSB | tt level=0.5 | met (schematic) |
-| power | at most 130 uW | 121 uW | tt level=0.5 | met (schematic) |
-| drift | at most 3 mV | 1.75 mV | ff_hot sample 3 | met (schematic) |
-| offset_after_trim | at most 1 mV | 1.21 mV | tt sample 8 | missed (schematic), pending |
-| pair_sigma | at most 8 mV | 6.05 mV | tt pair=5, sigma of 10 samples | met (schematic) |
-| trim_span_down | at least 24 mV | 30 mV | ss_cold | met (schematic) |
-| trim_span_up | at least 24 mV | 27.1 mV | ss_cold | met (schematic) |
-| decision_time | at most 3.5 ns | 2.38 ns | ss_cold | met (schematic) |
-| read_noise | at most 0.8 mV rms | 0.821 mV rms | ff_hot | missed (schematic), pending |
+| codes | at least -1, at most 1 LSB | 1.36169 LSB | ss_cold level=0.9 | missed (extracted), pending |
+| conversion | at least -1, at most 1 LSB | 0.644234 LSB | ss_cold level=0.5 | met (extracted) |
+| conversion_typical | at least -1, at most 1 LSB | 0.507818 LSB | tt level=0.5 | met (extracted) |
+| power | at most 130 uW | 127.6 uW | tt level=0.5 | met (extracted) |
+| drift | at most 3 mV | 4.46997 mV | ff_hot sample 1 | missed (extracted), pending |
+| offset_after_trim | at most 1 mV | 1.25804 mV | ff_hot sample 1 | missed (extracted), pending |
+| pair_sigma | at most 8 mV | 5.675094 mV | tt pair=5, sigma of 10 samples | met (extracted) |
+| trim_span_down | at least 24 mV | 38.7842 mV | ff_hot | met (extracted) |
+| trim_span_up | at least 24 mV | 35.249 mV | ss_cold | met (extracted) |
+| decision_time | at most 3.5 ns | 2.84643 ns | ss_cold | met (extracted) |
+| read_noise | at most 0.8 mV rms | 0.912214 mV rms | ff_hot | missed (extracted), pending |
 | sar_bench | at most 0 failures | none | - | not built yet, pending |
 | sar_reset | at most 0 outputs | none | - | not built yet, pending |
 | sar_route | at most 0 violations | none | - | not built yet, pending |
 | sar_slack_slow | at least 0 ns | none | - | not built yet, pending |
 | sar_slack_fast | at least 0 ns | none | - | not built yet, pending |
-| tail_change (own row) | at most 1 % | 0.0298 % | tt | met (schematic) |
-| decision_memory (own row) | at most 0.2 mV | 0.322 mV | ss_cold | missed (schematic), pending |
-| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | -4.4 LSB | ss_cold sample 10 | missed (schematic), pending |
-| trim_gap (own row) | at most 0.5 LSB | 9.77 LSB | tt sample 3 | missed (schematic), pending |
-| trim_carry_step (own row) | at least 0.5, at most 1.5 LSB | -23.5 LSB | ss_cold sample 10 | missed (schematic), pending |
-| trim_margin (own row) | at least 0 mV | -187 mV | ss_cold sample 10 | missed (schematic), pending |
-| comparator_noise (stretch) | at most 0.45 mV rms | 0.762 mV rms | ff_hot | missed (schematic), gates nothing |
-| offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.21 mV | tt sample 8 | missed (schematic), gates nothing |
-| core_decision_time | at most 3.5 ns | 3.7 ns | ss_cold | missed (extracted), pending |
+| tail_change (own row) | at most 1 % | 0.326446 % | ff_hot | met (extracted) |
+| decision_memory (own row) | at most 0.2 mV | 0.749998 mV | ss_cold | missed (extracted), pending |
+| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | 0.978632 LSB | ss_cold sample 1 | missed (extracted), pending |
+| trim_gap (own row) | at most 0.5 LSB | 2.24138 LSB | ss_cold sample 9 | missed (extracted), pending |
+| trim_carry_step (own row) | at least 0.5, at most 1.5 LSB | 3.24138 LSB | ss_cold sample 9 | missed (extracted), pending |
+| trim_margin (own row) | at least 0 mV | 70.9236 mV | ss_cold sample 9 | met (extracted) |
+| trim_monotonic (own row) | at least 1 flag | 0 flag | tt sample 8 | missed (extracted), pending |
+| tail_saturation (own row) | at least 0 mV | 4.03165 mV | ss_cold | met (extracted) |
+| comparator_noise (stretch) | at most 0.45 mV rms | 0.86 mV rms | ff_hot | missed (extracted), gates nothing |
+| offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.26 mV | ff_hot sample 1 | missed (extracted), gates nothing |
+| core_decision_time | at most 3.5 ns | 2.33734 ns | ss_cold | met (extracted) |
 
-The drawn wiring is much heavier than the schematic's estimates (about 120 fF on each of D1 and
-D2 and 17 fF on each output, against 12 and 4 fF), so the extracted core misses the decision time
-at ss_cold and, run inside the macro, also the trim spans and the conversion (see
-`doc/notes/layout.rst` and the pending item extracted_rows). The noise figures are .noise
+The extraction adds 22 fF to each of D1 and D2 in the comparator, 15 fF in the trim array and
+5 fF to each output (see `doc/notes/layout.rst`), and about 70 fF to each pair source, part of it
+the quads' wells. The drawn core also moves the trip with temperature, which the drift row does
+not meet yet, and its 90 % code at ss_cold is off by 1.36 LSB. The noise figures are .noise
 estimates of a clocked circuit, because ngspice has no periodic noise analysis. The design notes
 in `doc/notes/` give the failures met on the way, and `doc/design_review.rst` the review findings
 and the run that covers each.
@@ -125,9 +128,10 @@ narrow or widen a run).
 
 `.ci/run` installs what it uses, builds the trim search and the layout, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole run took
-33 min 24 s on eight cores, as `.ci/run` measured it at commit 771ff30, which is over the
-30 minutes aimed at. The trim bench takes most of the excess, because its own rows run it on ten
-mismatch seeds at every corner (33 runs of about 3 minutes each).
+51 min 21 s on eight cores, as `.ci/run` measured it at commit 87b1cab, which is over the
+30 minutes aimed at. The extracted core made every bench slower, and the trim bench takes most of
+the time, because its own rows run it on ten mismatch seeds at every corner (33 runs of about
+five minutes each under full load).
 
 ## Layout of the repository
 
