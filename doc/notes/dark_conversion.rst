@@ -13,7 +13,7 @@ the two samples. See the note on the dark pedestal for its cause and what you mu
 Run
 ---
 
-The command ``signoff sim -j 2 benches/dark_conversion.toml column`` finished at 2026-12-25 19:51 UTC on the schematic netlists and exited with status 0. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
+The command ``signoff sim -j 4 benches/dark_conversion.toml column`` finished at 2026-12-26 01:59 UTC on the extracted (comparator, trim) and schematic netlists and exited with status 0. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
 
 Figures
 -------
@@ -33,50 +33,50 @@ Figures
      - ff_hot_level_0.0_zero_input_0
      - no mismatch
      - 13
-     - 49.93
-     - 59.87
-     - 0.2183
-     - 32
+     - 49.15
+     - 60.2
+     - 0.4187
+     - 33
    * - column
      - ff_hot_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.04939
-     - 69.1
-     - -0.01264
-     - 32
+     - 0.1722
+     - 69.66
+     - -0.04409
+     - 33
    * - column
      - ss_cold_level_0.0_zero_input_0
      - no mismatch
      - 6
-     - 23.06
-     - 28.1
-     - 0.09735
-     - 32
+     - 23.11
+     - 28.22
+     - 0.08385
+     - 33
    * - column
      - ss_cold_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.02085
-     - 37.46
-     - -0.005337
-     - 32
+     - 0.303
+     - 37.47
+     - -0.07758
+     - 33
    * - column
      - tt_level_0.0_zero_input_0
      - no mismatch
      - 8
-     - 29.8
-     - 35.89
-     - 0.3703
-     - 32
+     - 29.43
+     - 35.86
+     - 0.4647
+     - 33
    * - column
      - tt_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.04394
-     - 45.9
-     - -0.01125
-     - 32
+     - 0.243
+     - 45.88
+     - -0.06221
+     - 33
 
 Rows
 ----

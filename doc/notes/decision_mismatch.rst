@@ -11,7 +11,7 @@ tail margin and the trip memory that the bench prints are listed beside it.
 Run
 ---
 
-The command ``signoff sim -j 1 benches/decision_mismatch.toml decision`` finished at 2026-12-25 19:43 UTC on the schematic netlists and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
+The command ``signoff sim -j 4 benches/decision_mismatch.toml decision`` finished at 2026-12-26 02:01 UTC on the extracted (comparator, trim) and schematic netlists and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
 
 Figures
 -------
@@ -30,83 +30,83 @@ Figures
    * - decision
      - ss_cold_sample_1
      - 1
-     - 2.635
-     - 2.557
-     - 2.635
-     - 114.7
-     - 0
+     - 2.891
+     - 2.839
+     - 2.891
+     - 4.752
+     - 1.25
    * - decision
      - ss_cold_sample_10
      - 10
-     - 2.625
-     - 2.555
-     - 2.625
-     - 107.7
-     - 0.01465
+     - 2.884
+     - 2.811
+     - 2.884
+     - -6.515
+     - 0.875
    * - decision
      - ss_cold_sample_2
      - 2
-     - 2.443
-     - 2.356
-     - 2.443
-     - 97.18
-     - 0.08789
+     - 2.702
+     - 2.702
+     - 2.684
+     - -17.06
+     - 1.469
    * - decision
      - ss_cold_sample_3
      - 3
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
+     - 2.735
+     - 2.671
+     - 2.735
+     - -11.99
+     - 1.344
    * - decision
      - ss_cold_sample_4
      - 4
-     - 2.66
-     - 2.561
-     - 2.66
-     - 113.4
-     - 0
+     - 2.689
+     - 2.568
+     - 2.689
+     - -21.31
+     - 1.281
    * - decision
      - ss_cold_sample_5
      - 5
-     - 2.35
-     - 2.268
-     - 2.35
-     - 75.61
-     - 0.1611
+     - 2.802
+     - 2.736
+     - 2.802
+     - 0.163
+     - 0.9375
    * - decision
      - ss_cold_sample_6
      - 6
-     - 2.307
-     - 2.231
-     - 2.307
-     - 80.88
-     - 0.1025
+     - 2.797
+     - 2.728
+     - 2.797
+     - -5.745
+     - 0.7188
    * - decision
      - ss_cold_sample_7
      - 7
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
+     - 2.751
+     - 2.63
+     - 2.751
+     - -10.59
+     - 0.3125
    * - decision
      - ss_cold_sample_8
      - 8
-     - 2.452
-     - 2.357
-     - 2.452
-     - 91.76
-     - 0.01465
+     - 2.824
+     - 2.745
+     - 2.824
+     - 1.147
+     - 1.047
    * - decision
      - ss_cold_sample_9
      - 9
-     - 2.242
-     - 2.176
-     - 2.242
-     - 70.31
-     - 0.04394
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
 
 Spread over the samples
 -----------------------
@@ -121,11 +121,11 @@ Spread over the samples
      - Least
      - Greatest
    * - ss_cold
-     - 8
-     - 2.464
-     - 0.1608
-     - 2.242
-     - 2.66
+     - 9
+     - 2.786
+     - 0.07325
+     - 2.689
+     - 2.891
 
 Rows
 ----
@@ -136,7 +136,7 @@ Rows
    * - Row
      - Outcome
    * - decision_time_mismatch
-     - not measured: 2 of 10 runs gave no value: at ss_cold sample 3, ngspice: exit code 1; see build/decision_mismatch/spec/decision/ss_cold_sample_3/run.log
+     - not measured: 1 of 10 runs gave no value: at ss_cold sample 9, ngspice: exit code 1; see build/decision_mismatch/spec/decision/ss_cold_sample_9/run.log
 
 
-These runs printed no value for some figures, so they failed: decision ss_cold_sample_3, decision ss_cold_sample_7.
+These runs printed no value for some figures, so they failed: decision ss_cold_sample_9.
