@@ -48,7 +48,7 @@ XCRN ramp_n VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1 $ matches XCRP
 * diode's area and the tails' output resistance.
 XTAILA tail_a TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 81 uA at ss_cold in the tail bench
 XTAILB tail_b TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twenty diode fingers, 81 uA at ss_cold in the tail bench
-XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W=20 cost 6 uW more in the clock buffer for 17 mV more tail margin, schematic
+XSWA source_a clkb tail_a VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W=20 cost 7 uW more in the clock buffers for 17 mV more tail margin, schematic
 XSWB source_b clkb tail_b VDD18 sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Hold the pair sources in reset
