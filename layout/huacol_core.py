@@ -1065,6 +1065,13 @@ def draw_latch(cell, row, y0):
         cell.box("li", min(xc, supply_x) - CONTACT / 2, join_y - 0.085,
                  max(xc, supply_x) + CONTACT / 2, join_y + 0.085)
 
+    def tapped_half(x, output, gate, well, flip):
+        tap_x = x + TAP_WIDTH / 2
+        end, supply = inverter(x + TAP_WIDTH + 0.4, output, gate, well, flip)
+        well_tap(tap_x, supply)
+        pin_column(supply, well, join_y)
+        return end
+
     # Left end: substrate tap, clocked chain, then the pair halves A B B A, then the mirror image
     x = 0.5
     substrate_tap(x)
@@ -1091,20 +1098,12 @@ def draw_latch(cell, row, y0):
     # Swap the output lines at the centre, so that each output spends half its length on each
     twist = x - 0.2
     line_y = {nets["outp"]: high_line, nets["outn"]: low_line}
-    tap_x = x + TAP_WIDTH / 2
-    x += TAP_WIDTH + 0.4
-    end, supply = inverter(x, nets["outn"], nets["outp"], nets["second"], False)
-    well_tap(tap_x, supply)
-    pin_column(supply, nets["second"], join_y)
+    end = tapped_half(x, nets["outn"], nets["outp"], nets["second"], False)
     wells.append((start, end))
     x = end + 0.18 + 1.27 + 0.18
 
     start = x
-    tap_x = x + TAP_WIDTH / 2
-    x += TAP_WIDTH + 0.4
-    end, supply = inverter(x, nets["outp"], nets["outn"], nets["first"], True)
-    well_tap(tap_x, supply)
-    pin_column(supply, nets["first"], join_y)
+    end = tapped_half(x, nets["outp"], nets["outn"], nets["first"], True)
     wells.append((start, end))
     x = end + 0.6
 
