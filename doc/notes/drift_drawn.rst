@@ -5,9 +5,9 @@ On the schematic the trimmed offset moved by at most 1.75 mV from 27 C to -20 an
 bench, CI run at 771ff30). With the comparator and trim array extracted it moves by up to
 4.47 mV (ff_hot sample 1, 4 of 15 samples over the 3 mV row, drift bench, CI run at 87b1cab).
 
-Every sample moves the same way: the offset at 85 C lies 0.7 to 4.7 mV below the one at 27 C,
-and the one at -20 C 0.1 to 3.2 mV above it. A term that keeps its sign over every mismatch
-sample comes from the drawn core itself. The core bench also finds its trip at 2.6 mV from VCM at
+Over the 15 samples the offset reads -1.2 to +1.3 mV at 27 C, -4.7 to +0.1 mV at 85 C and +0.1
+to +3.2 mV at -20 C, so most of the change has one sign whatever the mismatch, and a term of that
+kind comes from the drawn core rather than from mismatch. The core bench also finds its trip at 2.6 mV from VCM at
 tt, -0.9 mV at ss_cold and 5.8 mV at ff_hot (core bench, extracted, no mismatch), while the
 schematic stays within 1.2 mV of VCM at every corner.
 
