@@ -603,11 +603,14 @@ def build(layout, name, devices, rows, caps, ports, twins=()):
             for centre in ys:
                 cell.box("met2", low, centre - TRACK_WIDTH / 2, high, centre + TRACK_WIDTH / 2)
             centre = ys[0]
+            # A twin's stripes reach the higher of the two twins' tracks, so that both carry
+            # the same first metal and each crosses the other's track
+            reach = max(centre, where[partner[net]][0]) if where.get(partner.get(net)) else centre
             for pin in channel["pins"]:
                 if pin.net != net:
                     continue
                 if pin.layer == "met1":
-                    cell.box("met1", pin.x - STRIPE / 2, pin.top, pin.x + STRIPE / 2, centre + 0.16)
+                    cell.box("met1", pin.x - STRIPE / 2, pin.top, pin.x + STRIPE / 2, reach + 0.16)
                     cell.box("via1", pin.x - 0.075, centre - 0.075, pin.x + 0.075, centre + 0.075)
                     cell.box("met2", pin.x - 0.16, centre - 0.13, pin.x + 0.16, centre + 0.13)
                 else:
@@ -994,8 +997,9 @@ def draw_latch(cell, row, y0):
         square(cell, "mcon", xc, vss_y, CONTACT / 2)
         riser(xc, nets["vss"], vss_y)
 
-    def chain(x, flip):
-        """The clocked halves MA, RSTP, RSTN and MB sharing one diffusion, gates on one bar."""
+    def chain(x, flip, contact_right):
+        """The clocked halves MA, RSTP, RSTN and MB sharing one diffusion, gates on one bar, with
+        the bar's contact at the tile's outer end."""
         order = [nets["first"], nets["outp"], nets["vss"], nets["outn"], nets["second"]]
         order = order[::-1] if flip else order
         end = x + 2 * END_SD + 4 * length_c + 3 * INNER_SD
@@ -1004,7 +1008,7 @@ def draw_latch(cell, row, y0):
         centres = [x + END_SD / 2] + [gx + length_c + INNER_SD / 2 for gx in gates[:3]] + [end - END_SD / 2]
         for gx in gates:
             cell.box("poly", gx, bar, gx + length_c, n_high + 0.13)
-        contact_x = end + 0.6 if flip else x - 0.6
+        contact_x = end + 0.6 if contact_right else x - 0.6
         cell.box("poly", min(gates[0], contact_x - POLY_PAD), bar,
                  max(gates[-1] + length_c, contact_x + POLY_PAD), bar + 0.33)
         poly_contact(cell, contact_x, bar + 0.165)
@@ -1072,13 +1076,16 @@ def draw_latch(cell, row, y0):
         pin_column(supply, well, join_y)
         return end
 
-    # Left end: substrate tap, clocked chain, then the pair halves A B B A, then the mirror image
+    # Left end: substrate tap, clocked chain, then the pair halves A B A B. The right half is the
+    # left half's mirror image with the sides exchanged, so D1 and OUTP see what D2 and OUTN see.
+    # The mirror image A B B A, with the B halves inside, put 0.15 fF more between D1 and OUTP
+    # than between D2 and OUTN, which read as 1.7 mV of trip at 27 C (core bench, extracted).
     x = 0.5
     substrate_tap(x)
     line_start = x + 1.2
-    x = chain(line_start, False) + 0.6
+    x = chain(line_start, False, False) + 0.6
 
-    # Inverter halves with their wells and well taps
+    # Inverter halves with their wells and well taps, each in its own well
     wells = []
     start = x
     end, supply = inverter(x, nets["outp"], nets["outn"], nets["first"], False)
@@ -1093,21 +1100,23 @@ def draw_latch(cell, row, y0):
     tap_x = end + 0.4 + TAP_WIDTH / 2
     well_tap(tap_x, supply)
     pin_column(supply, nets["second"], join_y)
-    x = tap_x + TAP_WIDTH / 2 + 0.4
+    wells.append((start, tap_x + TAP_WIDTH / 2))
+    x = tap_x + TAP_WIDTH / 2 + 0.18 + 1.27 + 0.18
 
     # Swap the output lines at the centre, so that each output spends half its length on each
-    twist = x - 0.2
+    twist = x - 0.18 - 1.27 / 2
     line_y = {nets["outp"]: high_line, nets["outn"]: low_line}
-    end = tapped_half(x, nets["outn"], nets["outp"], nets["second"], False)
+    start = x
+    end = tapped_half(x, nets["outp"], nets["outn"], nets["first"], False)
     wells.append((start, end))
     x = end + 0.18 + 1.27 + 0.18
 
     start = x
-    end = tapped_half(x, nets["outp"], nets["outn"], nets["first"], True)
+    end = tapped_half(x, nets["outn"], nets["outp"], nets["second"], True)
     wells.append((start, end))
     x = end + 0.6
 
-    x = chain(x, True) + 1.2
+    x = chain(x, False, True) + 1.2
     substrate_tap(x)
     right = x + 0.5
 

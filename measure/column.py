@@ -13,10 +13,14 @@ LSB = 0.5 / RAMP_STEPS
 TRIM_READ = 490e-9
 RESET_READ = ROW_START + 84 * CLOCK - 1e-9
 SIGNAL_READ = ROW_START + 124 * CLOCK - 1e-9
-HELD_READ = ROW_START + RAMP_CYCLE * CLOCK - 3e-9
 LAST_SEARCH_EDGE = 460e-9
 FIRST_STEP_EDGE = ROW_START + RAMP_CYCLE * CLOCK
 SETTLED_READ = -0.2e-9
+# The held pins are read where the comparator compares them, just before the first ramp edge,
+# as the offset bench reads its pins before each tested edge. Each dummy evaluation kicks the
+# floating held nodes by tens of millivolts, and 3 ns before the edge their difference was still 2.1 mV
+# from their settled level at ss_cold with the drawn core (see the note on the held read).
+HELD_READ = FIRST_STEP_EDGE + SETTLED_READ
 DECISION_READ = 9e-9
 POWER_WINDOW = (ROW_START, ROW_START + 256 * CLOCK)
 

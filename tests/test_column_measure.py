@@ -98,3 +98,20 @@ def test_held_common_mode_at_search_and_ramp():
     figures = measure(row)
     assert figures["held_cm_search_mv"] == pytest.approx((0.91 + 0.90) / 2 * 1e3, abs=1e-6)
     assert figures["held_cm_ramp_mv"] == pytest.approx((0.89 + 0.90) / 2 * 1e3, abs=1e-6)
+
+
+def test_held_level_is_read_where_the_first_ramp_step_compares_it():
+    # A dummy evaluation kicks INP up, and it settles back during the reset that follows; the
+    # held differential is the settled one, just before the first ramp edge
+    row = synthetic_row(code=40, held=40.3 * LSB, power=80e-6)
+    settled = 0.9 - 40.3 * LSB
+    kicked = settled + 0.0026
+    edge = column.FIRST_STEP_EDGE
+    row["time"] = row["time"][:3] + [edge - 3e-9, edge - 0.5e-9] + row["time"][3:]
+    row["v(xdut.inp)"] = row["v(xdut.inp)"][:3] + [kicked, settled] + row["v(xdut.inp)"][3:]
+    for name in row:
+        if name not in ("time", "v(xdut.inp)"):
+            row[name] = row[name][:3] + [row[name][2]] * 2 + row[name][3:]
+    figures = measure(row)
+    assert figures["held_mv"] == pytest.approx(40.3 * LSB * 1e3)
+    assert figures["code_error_lsb"] == pytest.approx(-0.3)
