@@ -58,6 +58,11 @@ while step < 12
   let middle = (low + high) / 2
   alterparam level = $&middle
   reset
+
+  * A reset restores the configuration's reltol=1e-4, at which the trip of the drawn core
+  * scattered by up to 3.6 mV between runs that differ only in the bisection's levels (tt,
+  * extracted); at 1e-5 it moves smoothly with temperature and wiring
+  option reltol=1e-5
   tran 20p 26.8n 0 0.5n
   let split = v(outp)[length(v(outp)) - 2] - v(outn)[length(v(outn)) - 2]
   if split gt 0
@@ -89,6 +94,7 @@ while polarity < 2
   end
   alterparam level = $&overdriven
   reset
+  option reltol=1e-5
   tran 10p 26.8n 0 0.2n
   let half = v(vdd18)[0] / 2
   let rise_p = 1
