@@ -189,9 +189,10 @@ concrete cases, on the schematic. Its findings and their state are listed below.
      - medium
      - Still open. Tails and diode at L=0.7 were tried and moved the 90 % trip error at ss_cold
        from -2.23 to -2.13 mV only, so this is not the main term of that error. With the drawn
-       core and the tail mirror at L=0.7, which leaves the tails 4 mV over their saturation
-       voltage at ss_cold, the 90 % code at ss_cold reads 1.36 LSB (column bench, extracted).
-     - Row codes at 90 %, pending. The make target with codes over mismatch seeds is pending.
+       core the 90 % code at ss_cold read 1.36 LSB, most of it from where the column bench read
+       the held level (X3); read where the first step compares it, 0.89 LSB (column bench,
+       extracted, commit d3b4305).
+     - Row codes at 90 %. The make target mismatch_codes.
    * - R3.8
      - The single W=1 bias diode has about 18 mV of threshold sigma, which moves both tails by
        over 20 %. At +3 sigma the first decision after a rest did not resolve at ss_cold.
@@ -475,3 +476,78 @@ none floats, and an off lvt gate at ff_hot leaks only attocoulombs over a decisi
 transmission-gate margin is 109 mV at ss_cold, 327 mV at tt and 566 mV at ff_hot; tail_change is
 0.035 % at ss_cold; and the decision bench's trip search stops, rather than passing, when a
 measurement fails or the trip lies outside its window.
+
+Findings of the drift and codes runs
+------------------------------------
+
+The rows drift and codes, met on the schematic, were missed once the macro simulated the drawn
+core. Diagnostic runs of the core, column and drift benches on the extraction of commit 87b1cab,
+and per-bench runs on commit d3b4305, found the following. The runs are named in each entry and
+in the notes it cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The latch tile's halves were a plain mirror image (A B B A), so the two sides had
+       different neighbours. D1 coupled 0.66 fF into OUTP against 0.51 fF from D2 into OUTN, and
+       those 0.15 fF moved the core's trip by 1.7 mV, with a temperature term of 0.9 mV from
+       -20 to 85 C (core bench, tt, extracted, reltol=1e-5).
+     - high
+     - The tile is drawn A B A B, its right half the left half's mirror image with the sides
+       exchanged (0.60 and 0.57 fF). The core's temperature term is 0.4 mV.
+     - The core bench's trip, the drift bench, and the note on the layout.
+   * - X2
+     - In a channel the upper twin's stripes climbed three tracks further than the lower twin's,
+       so D2 carried 1 fF more than D1 once the latch tile's pins moved.
+     - medium
+     - Both twins' stripes reach the higher of their two tracks. Magic's node table gives D1 and
+       D2 the same area and perimeter on every layer; 0.55 fF of difference is left, from what
+       lies under the two spines.
+     - The extraction's wiring figures in the note on the layout.
+   * - X3
+     - The column bench read the held differential 3 ns before the first ramp edge, 2 ns into
+       the reset after a dummy evaluation, while the held nodes were still 2.1 mV from their
+       settled level (ss_cold, 90 %). The codes row read 1.36 LSB there (CI run at 87b1cab).
+     - high
+     - The bench reads the held pins 0.2 ns before the first ramp edge, as the offset bench reads
+       its pins, with a unit test of a recovering held node. The same waveforms then give 0.84
+       LSB at that corner, and read before the comparator starts clocking 0.25 LSB.
+     - Row codes; the note on the held read.
+   * - X4
+     - The core bench bisected its trip at the configuration's reltol=1e-4, where the trip of the
+       drawn core scattered by up to 3.6 mV between runs, so the decision was timed up to 3.6 mV
+       from the intended 1 mV overdrive.
+     - medium
+     - The core bench bisects and times at reltol=1e-5.
+     - Row core_decision_time.
+   * - X5
+     - The drift follows the trim code, about 0.4 mV per code from 27 to 85 C at every corner:
+       the latch PMOS thresholds reach the input through a first-stage gain that falls with
+       temperature (0.34, 0.42 and 0.53 mV per mV at -20, 27 and 85 C), while the trim's lever
+       stays within 6 %. Samples that need more than about seven codes miss the row.
+     - high
+     - Not fixed. Longer latch PMOS raised the gain to the input, and standard-threshold ones
+       let the first stage lose its gain before the latch engaged.
+     - Row drift, pending; the note on drift with the drawn core.
+   * - X6
+     - A mismatch sample's draws are dealt to the devices in netlist order, so sample N of the
+       schematic, of one extraction and of the next are different dies (codes 24, 44 and 28 for
+       tt sample 1). An earlier reading of the drift compared samples across netlists by number.
+     - medium
+     - Figures are compared across netlists only as sets of samples, never sample by sample.
+     - Reading; the note on drift with the drawn core.
+   * - X7
+     - The row pair_sigma judges ten samples. Over thirty, the pairs bench with every device
+       varied gives 9.30 mV on the extraction with the present latch tile and 9.55 mV on the one
+       before it (tt), so the 5.68 mV that met the row in the CI run of 87b1cab came from its
+       ten draws; the row's own ten samples now read 12.67 mV.
+     - high
+     - Not fixed. The row stands missed in signoff/pending.
+     - Row pair_sigma, pending.

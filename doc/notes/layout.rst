@@ -61,7 +61,7 @@ Floorplan
      - 1 and 2
      - Control inverters, NMOS then PMOS
 
-The comparator measures 87.5 um by 86.2 um (7480 um2 as signoff measures it) and the trim array 64.7 um by 22.2 um
+The comparator measures 87.5 um by 86.7 um (7520 um2 as signoff measures it) and the trim array 64.7 um by 22.2 um
 (1399 um2). The tail mirror at L=0.7, with each tail drawn in two halves of ten fingers of the
 diode's 2.5 um (the placement names them ``XTAILA/2``), made the comparator 32 um wider than the
 55.2 um of the pass before it.
@@ -98,11 +98,18 @@ Latch tile
 ----------
 
 The cross-coupled pair is drawn as four inverter halves, PMOS over NMOS on one gate, with the
-output column shared. The PMOS halves sit in wells on D1 and D2 (A B B A, with the two B halves in
-one well), and each half has its own well tap. The clocked NMOS (MA, RSTP, RSTN, MB) form a chain of four
-gates on one diffusion (D1, OUTP, VSS, OUTN, D2), all on clkb, and a mirror image of the chain
-stands at the other end. Every half has its mirror image across the tile's centre, so each pair
-is common-centroid.
+output column shared. The PMOS halves sit in wells on D1 and D2, one well for each half, in the
+order A B A B, and each half has its own well tap. The clocked NMOS (MA, RSTP, RSTN, MB) form a
+chain of four gates on one diffusion (D1, OUTP, VSS, OUTN, D2), all on clkb, with a second chain at
+the other end. The right half of the tile is the mirror image of the left half with the sides
+exchanged (A for B, D1 for D2, OUTP for OUTN), so D1 and OUTP see exactly what D2 and OUTN see.
+The earlier order A B B A was a plain mirror image, which puts each side's halves at one
+centroid but gives the two sides different neighbours: the B halves met at the centre and the A
+halves at the clocked chains. It carried 0.66 fF between D1 and OUTP against 0.51 fF between D2
+and OUTN, and those 0.15 fF alone moved the trip by 1.7 mV (core bench, tt, extracted, a
+diagnostic run with the two couplings set to their mean). The A B A B tile carries 0.60 and
+0.57 fF. Each pair's two halves now lie one half-pitch (about 3 um) apart in centroid, which
+random mismatch, not a gradient, dominates at that size.
 
 OUTP and OUTN run on two met1 lines in the gap between NMOS and PMOS and swap places at the
 centre, so each output spends half its length next to the NMOS and half next to the PMOS. Before
@@ -237,7 +244,7 @@ Decision time
 -------------
 
 The core bench (``signoff/comparator.toml``, no mismatch) gives the following with the trim code
-at mid scale.
+at mid scale (per-bench runs of commit d3b4305 with the core bench at reltol=1e-5).
 
 .. list-table::
    :header-rows: 1
@@ -248,25 +255,28 @@ at mid scale.
      - Trip from VCM, extracted (mV)
      - Trip from VCM, schematic (mV)
    * - tt
-     - 1.78
-     - 1.34
-     - 2.6
-     - -0.6
+     - 1.77
+     - 1.29
+     - -1.5
+     - -2.1
    * - ss_cold
-     - 2.34
-     - 2.14
-     - -0.9
-     - -1.2
+     - 2.39
+     - 1.68
+     - -1.7
+     - -1.9
    * - ff_hot
-     - 1.40
-     - 0.99
-     - 5.8
-     - -1.1
+     - 1.55
+     - 1.16
+     - -1.4
+     - -2.1
 
-The extracted columns come from the CI run of commit 87b1cab (tail mirror at L=0.7), the
-schematic columns from the netlist just before the mirror change (L=0.35 tails in fingers of
-5 um). The row core_decision_time (at most 3.5 ns) is met at
-ss_cold. On that earlier netlist the extracted core read 3.29 ns at ss_cold, and the
+At the configuration's reltol=1e-4 the bench's bisection scattered the trip by up to 3.6 mV
+between runs that differed only in the levels tried (tt, extracted: -5.1 mV at 1e-4 against
+-1.5 mV at 1e-5 on one netlist), so the decision was timed up to 3.6 mV off the intended 1 mV
+overdrive, and the trips of 2.6, -0.9 and 5.8 mV that earlier passes printed were partly that
+scatter. The bench now bisects and times at reltol=1e-5.
+
+The row core_decision_time (at most 3.5 ns) is met at ss_cold. On earlier netlists the extracted core read 3.29 ns at ss_cold, and the
 layout before the clock and source changes gave 3.44 ns and a trip of 3.4 mV on the same
 netlist (core bench, ss_cold, extracted, no mismatch), and 2.82 ns on the netlist before its
 bias and keeper changes. The figures of the rest of this section come from those earlier
@@ -333,6 +343,16 @@ The comparator's latch and routing went through these steps.
    source_a from 102.4 to 74.4 fF.
 #. Tracks 0.14 um wide. D1 22.37 and D2 22.56 fF.
 #. The output lines swapped at the centre of the latch tile, OUTP 5.10 and OUTN 5.08 fF.
+#. The latch tile drawn A B A B with its right half the left half's mirror image with the sides
+   exchanged, each half in its own well. D1 to OUTP 0.60 and D2 to OUTN 0.57 fF (from 0.66 and
+   0.51), but D1 21.84 and D2 22.81 fF, because D2's stripes in the latch channel climbed three
+   tracks further, to the upper twin track.
+#. The stripes of both twins in a channel carried up to the higher of their two tracks, so each
+   twin carries the same first metal and crosses the other's track. D1 23.31 and D2 23.86 fF,
+   with equal area and perimeter on every layer in Magic's node table; the rest of the
+   difference is what lies under the two spines. The core bench's trip at tt moved from 1.34,
+   1.79 and 2.26 mV at -20, 27 and 85 C to -1.73, -1.53 and -1.32 mV, against -2.02, -2.08 and
+   -2.08 mV on the schematic (core bench at reltol=1e-5, no mismatch).
 
 The trim member nodes were balanced in these steps.
 
