@@ -5,6 +5,7 @@ import argparse
 import datetime
 import re
 import statistics
+import subprocess
 import sys
 from pathlib import Path
 
@@ -116,6 +117,18 @@ def summary(found, name, group):
     return rows
 
 
+def revision(root=Path(__file__).resolve().parent.parent):
+    """The commit of the project that ran, and whether its tracked files had local changes."""
+    try:
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "from a tree whose commit could not be read"
+    return f"at commit {commit}" + (" with local changes" if changed else "")
+
+
 def write_note(target, out, log, status, names, command):
     found = runs(out)
     if not found:
@@ -131,7 +144,7 @@ def write_note(target, out, log, status, names, command):
              "generator or rerun the target rather than editing the note.\n",
              INTRO[target] + "\n",
              "Run\n---\n",
-             f"The command ``{command.strip()}`` finished at {stamp} on the {netlists(out)} netlists and "
+             f"The command ``{command.strip()}`` finished at {stamp} {revision()}, on the {netlists(out)} netlists, and "
              f"exited with status {status}{MISSED if status == 1 else ''}. Each run is named by its "
              "bench, its folder (corner, sweep values and sample) and its mismatch seed.\n"]
 

@@ -90,3 +90,7 @@ def test_netlists_name_the_extracted_cells(tmp_path):
     (tmp_path / "netlists" / "comparator.spice").write_text("* comparator, extracted by Magic\n")
     assert record.netlists(tmp_path) == "extracted (comparator, trim) and schematic"
     assert record.netlists(tmp_path / "none") == "unrecorded"
+
+
+def test_revision_outside_a_checkout_says_so(tmp_path):
+    assert record.revision(tmp_path) == "from a tree whose commit could not be read"
