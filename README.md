@@ -52,7 +52,7 @@ blocks are simulated from their schematics, with estimated wire loads between bl
 
 ## Results
 
-Every figure below was printed by one run, `.ci/run` on a clean clone of commit 87b1cab, and each
+Every figure below was printed by one run, `.ci/run` on a clean clone of commit cb520ac, and each
 is the worst over the corners, levels and mismatch seeds that its row names. The macro's rows
 (signoff/huacol.toml) simulate the extracted comparator and trim array (capacitance only) with
 the schematics of the other blocks, which carry junction areas and estimated wire loads between
@@ -65,41 +65,44 @@ reason, and so do the parts not built yet.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | model_agreement | at most 1 codes | none | - | not built yet, pending |
-| codes | at least -1, at most 1 LSB | 1.36169 LSB | ss_cold level=0.9 | missed (extracted), pending |
-| conversion | at least -1, at most 1 LSB | 0.644234 LSB | ss_cold level=0.5 | met (extracted) |
-| conversion_typical | at least -1, at most 1 LSB | 0.507818 LSB | tt level=0.5 | met (extracted) |
-| power | at most 130 uW | 127.6 uW | tt level=0.5 | met (extracted) |
-| drift | at most 3 mV | 4.46997 mV | ff_hot sample 1 | missed (extracted), pending |
-| offset_after_trim | at most 1 mV | 1.25804 mV | ff_hot sample 1 | missed (extracted), pending |
-| pair_sigma | at most 8 mV | 5.675094 mV | tt pair=5, sigma of 10 samples | met (extracted) |
-| trim_span_down | at least 24 mV | 38.7842 mV | ff_hot | met (extracted) |
-| trim_span_up | at least 24 mV | 35.249 mV | ss_cold | met (extracted) |
-| decision_time | at most 3.5 ns | 2.84643 ns | ss_cold | met (extracted) |
-| read_noise | at most 0.8 mV rms | 0.912214 mV rms | ff_hot | missed (extracted), pending |
+| codes | at least -1, at most 1 LSB | 0.93102 LSB | ff_hot level=0.5 | met (extracted) |
+| conversion | at least -1, at most 1 LSB | 0.93102 LSB | ff_hot level=0.5 | met (extracted) |
+| conversion_typical | at least -1, at most 1 LSB | 0.15006 LSB | tt level=0.5 | met (extracted) |
+| power | at most 130 uW | 127.873 uW | tt level=0.5 | met (extracted) |
+| drift | at most 3 mV | 4.27091 mV | ff_hot sample 3 | missed (extracted), pending |
+| offset_after_trim | at most 1 mV | 1.81002 mV | ss_cold sample 10 | missed (extracted), pending |
+| pair_sigma | at most 8 mV | 12.66926 mV | tt pair=5, sigma of 10 samples | missed (extracted), pending |
+| trim_span_down | at least 24 mV | 38.5498 mV | ff_hot | met (extracted) |
+| trim_span_up | at least 24 mV | 34.8096 mV | ss_cold | met (extracted) |
+| decision_time | at most 3.5 ns | 2.86171 ns | ss_cold | met (extracted) |
+| read_noise | at most 0.8 mV rms | 0.906123 mV rms | ff_hot | missed (extracted), pending |
 | sar_bench | at most 0 failures | none | - | not built yet, pending |
 | sar_reset | at most 0 outputs | none | - | not built yet, pending |
 | sar_route | at most 0 violations | none | - | not built yet, pending |
 | sar_slack_slow | at least 0 ns | none | - | not built yet, pending |
 | sar_slack_fast | at least 0 ns | none | - | not built yet, pending |
-| tail_change (own row) | at most 1 % | 0.326446 % | ff_hot | met (extracted) |
-| decision_memory (own row) | at most 0.2 mV | 0.749998 mV | ss_cold | missed (extracted), pending |
-| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | 0.978632 LSB | ss_cold sample 1 | missed (extracted), pending |
-| trim_gap (own row) | at most 0.5 LSB | 2.24138 LSB | ss_cold sample 9 | missed (extracted), pending |
-| trim_carry_step (own row) | at least 0.5, at most 1.5 LSB | 3.24138 LSB | ss_cold sample 9 | missed (extracted), pending |
-| trim_margin (own row) | at least 0 mV | 70.9236 mV | ss_cold sample 9 | met (extracted) |
+| tail_change (own row) | at most 1 % | 0.264777 % | tt | met (extracted) |
+| decision_memory (own row) | at most 0.2 mV | 0.6875 mV | ss_cold | missed (extracted), pending |
+| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | 0.950617 LSB | ss_cold sample 1 | missed (extracted), pending |
+| trim_gap (own row) | at most 0.5 LSB | 2.28713 LSB | ss_cold sample 9 | missed (extracted), pending |
+| trim_carry_step (own row) | at least 0.5, at most 1.5 LSB | 3.28713 LSB | ss_cold sample 9 | missed (extracted), pending |
+| trim_margin (own row) | at least 0 mV | 75.981 mV | ss_cold sample 9 | met (extracted) |
 | trim_monotonic (own row) | at least 1 flag | 0 flag | tt sample 8 | missed (extracted), pending |
-| tail_saturation (own row) | at least 0 mV | 4.03165 mV | ss_cold | met (extracted) |
-| comparator_noise (stretch) | at most 0.45 mV rms | 0.86 mV rms | ff_hot | missed (extracted), gates nothing |
-| offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.26 mV | ff_hot sample 1 | missed (extracted), gates nothing |
-| core_decision_time | at most 3.5 ns | 2.33734 ns | ss_cold | met (extracted) |
+| tail_saturation (own row) | at least 0 mV | 4.67208 mV | ss_cold | met (extracted) |
+| comparator_noise (stretch) | at most 0.45 mV rms | 0.853191 mV rms | ff_hot | missed (extracted), gates nothing |
+| offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.81002 mV | ss_cold sample 10 | missed (extracted), gates nothing |
+| core_decision_time | at most 3.5 ns | 2.38906 ns | ss_cold | met (extracted) |
 
-The extraction adds 22 fF to each of D1 and D2 in the comparator, 15 fF in the trim array and
-5 fF to each output (see `doc/notes/layout.rst`), and about 70 fF to each pair source, part of it
-the quads' wells. The drawn core also moves the trip with temperature, which the drift row does
-not meet yet, and its 90 % code at ss_cold is off by 1.36 LSB. The noise figures are .noise
-estimates of a clocked circuit, because ngspice has no periodic noise analysis. The design notes
-in `doc/notes/` give the failures met on the way, and `doc/design_review.rst` the review findings
-and the run that covers each.
+The extraction adds about 23 fF to each of D1 and D2 in the comparator, 15 fF in the trim array
+and 5 fF to each output (see `doc/notes/layout.rst`), and about 70 fF to each pair source, part of
+it the quads' wells. pair_sigma, met in earlier runs, is missed: over thirty samples the
+untrimmed offset's sigma is about 9.3 mV, and the ten samples that met it were a favourable draw
+(see `doc/notes/pair_sigma.rst`). The same latch PMOS mismatch, seen at the input through a
+first-stage gain that falls with temperature, sets the drift (`doc/notes/drift_drawn.rst`). The
+column bench reads the held level where the first ramp step compares it
+(`doc/notes/held_read.rst`). The noise figures are .noise estimates of a clocked circuit, because
+ngspice has no periodic noise analysis. The design notes in `doc/notes/` give the failures met on
+the way, and `doc/design_review.rst` the review findings and the run that covers each.
 
 ## Running it
 
@@ -128,10 +131,11 @@ narrow or widen a run).
 
 `.ci/run` installs what it uses, builds the trim search and the layout, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole run took
-51 min 21 s on eight cores, as `.ci/run` measured it at commit 87b1cab, which is over the
-30 minutes aimed at. The extracted core made every bench slower, and the trim bench takes most of
-the time, because its own rows run it on ten mismatch seeds at every corner (33 runs of about
-five minutes each under full load).
+45 min 57 s on eight cores, as `.ci/run` measured it at commit cb520ac, which is over the
+30 minutes aimed at; a record target ran beside it at the lowest scheduling priority for most of
+that time. The extracted core made every bench slower, and the trim bench takes most of the
+time, because its own rows run it on ten mismatch seeds at every corner (33 runs of about five
+minutes each under full load).
 
 ## Layout of the repository
 
