@@ -38,9 +38,10 @@ SIM_OPTIONS = $(strip $(if $(CORNERS),--corner $(CORNERS)) $(if $(SAMPLES),--sam
 
 define record_run
 	@mkdir -p $(BUILD)
+	python3 benches/record.py --revision > $(BUILD)/$(1).revision
 	{ signoff sim -j $(JOBS) $(2) $(3) $(SIM_OPTIONS) --out $(BUILD)/$(1); echo $$? > $(BUILD)/$(1).status; } 2>&1 | tee $(BUILD)/$(1).log
 	python3 benches/record.py $(1) $(BUILD)/$(1) $(BUILD)/$(1).log $$(cat $(BUILD)/$(1).status) doc/notes/$(1).rst \
-		--figures $(4) --command "signoff sim -j $(JOBS) $(2) $(3) $(SIM_OPTIONS)"
+		--figures $(4) --command "signoff sim -j $(JOBS) $(2) $(3) $(SIM_OPTIONS)" --source "$$(cat $(BUILD)/$(1).revision)"
 endef
 
 COLUMN_FIGURES := column.code column.held_mv column.column_swing_mv column.code_error_lsb column.trim_code

@@ -118,18 +118,21 @@ def summary(found, name, group):
 
 
 def revision(root=Path(__file__).resolve().parent.parent):
-    """The commit of the project that ran, and whether its tracked files had local changes."""
+    """The commit of the project, and whether its tracked files outside doc/ have local changes.
+
+    Changes under doc/ are left out, because the records write their own notes there."""
     try:
         commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
                                 capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+        changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no",
+                                  "--", ".", ":(exclude)doc"],
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "from a tree whose commit could not be read"
     return f"at commit {commit}" + (" with local changes" if changed else "")
 
 
-def write_note(target, out, log, status, names, command):
+def write_note(target, out, log, status, names, command, source=None):
     found = runs(out)
     if not found:
         raise SystemExit(f"record: no run folders under {out / 'spec'}")
@@ -144,7 +147,7 @@ def write_note(target, out, log, status, names, command):
              "generator or rerun the target rather than editing the note.\n",
              INTRO[target] + "\n",
              "Run\n---\n",
-             f"The command ``{command.strip()}`` finished at {stamp} {revision()}, on the {netlists(out)} netlists, and "
+             f"The command ``{command.strip()}`` finished at {stamp} {source or revision()}, on the {netlists(out)} netlists, and "
              f"exited with status {status}{MISSED if status == 1 else ''}. Each run is named by its "
              "bench, its folder (corner, sweep values and sample) and its mismatch seed.\n"]
 
@@ -197,6 +200,11 @@ def write_note(target, out, log, status, names, command):
 
 
 def main():
+    # Before a run the Makefile takes the revision, so that notes written from later in the run
+    # name the tree that was simulated
+    if sys.argv[1:] == ["--revision"]:
+        print(revision())
+        return
     parser = argparse.ArgumentParser()
     parser.add_argument("target", choices=sorted(INTRO))
     parser.add_argument("out", type=Path, help="signoff's --out folder")
@@ -205,11 +213,12 @@ def main():
     parser.add_argument("note", type=Path)
     parser.add_argument("--figures", required=True, help="BENCH.NAME of each figure, with commas between them")
     parser.add_argument("--command", required=True)
+    parser.add_argument("--source", help="the revision taken before the run (default: now)")
     options = parser.parse_args()
 
     print(f"record: reading {options.out}", flush=True)
     text, complete = write_note(options.target, options.out, options.log, options.status,
-                                options.figures.split(","), options.command)
+                                options.figures.split(","), options.command, options.source)
     options.note.write_text(text)
     print(f"record: wrote {options.note}", flush=True)
     if not complete:

@@ -94,3 +94,12 @@ def test_netlists_name_the_extracted_cells(tmp_path):
 
 def test_revision_outside_a_checkout_says_so(tmp_path):
     assert record.revision(tmp_path) == "from a tree whose commit could not be read"
+
+
+def test_note_names_the_revision_taken_before_the_run(tmp_path):
+    make_run(tmp_path, "tt", None, "code = 12\n")
+    log = tmp_path / "run.log"
+    log.write_text("")
+    text, complete = record.write_note("mismatch_codes", tmp_path, log, 0, ["column.code"], "x",
+                                       "at commit 0123456")
+    assert "at commit 0123456, on the" in text
