@@ -549,5 +549,7 @@ in the notes it cites.
        before it (tt), so the 5.68 mV that met the row in the CI run of 87b1cab came from its
        ten draws; the row's own ten samples now read 12.67 mV.
      - high
-     - Not fixed. The row stands missed in signoff/pending.
+     - Not fixed. Latch PMOS at W=6 gave 6.75 mV but stopped the decision bench at ss_cold;
+       input and ramp units at W=10 gave 7.43 mV at 133.6 uW (see the note on the offset sigma
+       before trim).
      - Row pair_sigma, pending.

@@ -48,15 +48,38 @@ weigh most, because D1 and D2 reach the latch PMOS threshold, where the latch st
 first-stage gain of only about 2.4; the same gain falls with temperature and sets the drift (see
 the note on drift with the drawn core).
 
-What would meet it
-------------------
+Attempts
+--------
 
-Doubling the latch PMOS area brings their term to 4.5 mV and the sum to 7.8 mV, but their gates
-load OUTP and OUTN, which swing fully every clock: by estimate about 9 fF more on each output,
-some 6 uW at 100 MHz against the 2.1 uW that the power row leaves at tt, and a slower decision. Standard PMOS
-inputs would halve the pairs' terms, but they need about 0.2 V more gate drive and the tails
-then leave saturation at ss_cold, where they keep only 4.7 mV today. A first stage with more gain
-before the latch starts lowers the latch's term and its drift at once. The one way tried,
-later-starting standard-threshold latch PMOS (for read noise, and again for drift), let the
-first stage lose its gain before the latch engaged; no other way has been tried on this netlist.
-The row stays in signoff/pending.
+Each was drawn with ``make layout`` (DRC, LVS and extraction pass), and run on the extraction:
+the pairs bench over thirty samples at tt (pair 5), the column bench at tt and mid scale for
+power, and the decision bench at ss_cold. Thirty samples still leave about +-13 % on a sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - pair 5 sigma, 30 samples
+     - Power at tt
+     - Decision bench at ss_cold
+   * - None (commit d3b4305)
+     - 9.30 mV
+     - 127.9 uW
+     - 2.86 ns, memory 0.69 mV
+   * - Latch PMOS W=6 (twice the area)
+     - 6.75 mV
+     - 129.6 uW
+     - stopped: the trip after six high decisions lay more than 2 mV from the first trip
+   * - Input and ramp units W=10
+     - 7.43 mV
+     - 133.6 uW (row missed)
+     - 2.95 ns, memory 0.67 mV, tail margin 21.9 mV
+   * - Both
+     - 8.96 mV
+     - 134.4 uW (row missed)
+     - 2.94 ns, memory 0.66 mV
+
+None was taken into the macro: the wider units miss the power row, and with the wider latch
+PMOS the decision bench stops at ss_cold, so decision_time, decision_memory and tail_saturation
+give no figure there (the bench's 2 mV fine window is the finding decision_window in
+signoff/pending). The row stays in signoff/pending.
