@@ -442,9 +442,10 @@ of the commit that carries this section.
        the fix of R3.8. A 3-sigma diode gave 5.10 ns at ss_cold.
      - high
      - The diode is at L=0.7, which restores its area.
-     - The make target decision_mismatch, rerun on the extracted core: 2.69 to 2.89 ns over
-       nine samples at ss_cold. Its tail margins went negative in six samples and sample 9
-       stopped in the bench's fine search (pending tail_saturation_spread and decision_window).
+     - The make target decision_mismatch, rerun on the extracted core of commit 83a10fe: 2.74
+       to 2.97 ns over eight samples at ss_cold. Its tail margins went negative in six samples
+       and samples 5 and 7 stopped in the bench's fine search (pending tail_saturation_spread
+       and decision_window).
    * - W5
      - signoff/pending did not match the extracted runs (decision_time at 3.80 ns was not listed,
        and reasons still quoted schematic figures).

@@ -19,7 +19,7 @@ column). Each row carries the limit of its locked counterpart.
 Run
 ---
 
-The command ``signoff sim -j 2 benches/crossings.toml column offset decision trim noise tail`` finished at 2026-12-25 20:07 UTC on the schematic netlists and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
+The command ``signoff sim -j 8 benches/crossings.toml column offset decision trim noise tail`` finished at 2026-12-26 05:46 UTC at commit 83a10fe, on the extracted (comparator, trim) and schematic netlists, and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
 
 Figures
 -------
@@ -34,99 +34,99 @@ Figures
    * - column
      - fast_high_rc_level_0.5
      - no mismatch
-     - code 62, code_error_lsb 0.03578
+     - code 61, code_error_lsb -0.1054
    * - column
      - fast_hot_low_level_0.5
      - no mismatch
-     - code 62, code_error_lsb -0.4062
+     - code 62, code_error_lsb 0.6737
    * - column
      - slow_cold_high_level_0.5
      - no mismatch
-     - code 63, code_error_lsb -0.0886
+     - code 63, code_error_lsb 0.6261
    * - column
      - slow_low_rc_level_0.5
      - no mismatch
-     - code 63, code_error_lsb 0.5744
+     - code 62, code_error_lsb 0.4245
    * - decision
      - fast_high_rc
      - no mismatch
-     - decision_ns 1.187
+     - decision_ns 1.795
    * - decision
      - fast_hot_low
      - no mismatch
-     - decision_ns 1.298
+     - decision_ns 1.866
    * - decision
      - slow_cold_high
      - no mismatch
-     - decision_ns 1.942
+     - decision_ns 2.371
    * - decision
      - slow_low_rc
      - no mismatch
-     - decision_ns 2.435
+     - decision_ns 2.88
    * - noise
      - fast_high_rc
      - no mismatch
-     - read_noise_mv 0.8206, comparator_noise_mv 0.7683
+     - read_noise_mv 0.8988, comparator_noise_mv 0.8511
    * - noise
      - fast_hot_low
      - no mismatch
-     - read_noise_mv 0.7947, comparator_noise_mv 0.7347
+     - read_noise_mv 0.8806, comparator_noise_mv 0.8271
    * - noise
      - slow_cold_high
      - no mismatch
-     - read_noise_mv 0.3791, comparator_noise_mv 0.2821
+     - read_noise_mv 0.3973, comparator_noise_mv 0.3062
    * - noise
      - slow_low_rc
      - no mismatch
-     - read_noise_mv 0.3725, comparator_noise_mv 0.2619
+     - read_noise_mv 0.3946, comparator_noise_mv 0.2933
    * - offset
      - fast_high_rc
      - no mismatch
-     - offset_mv 0.09688, code 32
+     - offset_mv 0.2485, code 31
    * - offset
      - fast_hot_low
      - no mismatch
-     - offset_mv 0.09313, code 32
+     - offset_mv 0.2192, code 31
    * - offset
      - slow_cold_high
      - no mismatch
-     - offset_mv 0.07535, code 32
+     - offset_mv 0.07358, code 31
    * - offset
      - slow_low_rc
      - no mismatch
-     - offset_mv 0.09434, code 32
+     - offset_mv 0.1888, code 31
    * - tail
      - fast_high_rc
      - no mismatch
-     - tail_change_pct 0.03343
+     - tail_change_pct 0.09063
    * - tail
      - fast_hot_low
      - no mismatch
-     - tail_change_pct 0.05315
+     - tail_change_pct 0.2674
    * - tail
      - slow_cold_high
      - no mismatch
-     - tail_change_pct 0.03371
+     - tail_change_pct 0.4306
    * - tail
      - slow_low_rc
      - no mismatch
-     - tail_change_pct 0.03959
+     - tail_change_pct 0.08788
    * - trim
      - fast_high_rc
      - no mismatch
-     - span_down_mv 39.84, span_up_mv 40.33, step0_mv 1.531, half_step_lsb 0.4976, gap_lsb 0, carry_worst_lsb -0.4115, margin_mv 202.9
+     - span_down_mv 38.29, span_up_mv 37.14, step0_mv 1.245, half_step_lsb 0.451, gap_lsb 0.3529, carry_worst_lsb 0.5804, margin_mv 419.7
    * - trim
      - fast_hot_low
      - no mismatch
-     - span_down_mv 36.17, span_up_mv 36.09, step0_mv 1.362, half_step_lsb 0.5054, gap_lsb 0, carry_worst_lsb -0.3495, margin_mv 119.5
+     - span_down_mv 36.61, span_up_mv 35.21, step0_mv 1.187, half_step_lsb 0.4486, gap_lsb 0.3786, carry_worst_lsb 0.5761, margin_mv 402.4
    * - trim
      - slow_cold_high
      - no mismatch
-     - span_down_mv 31.82, span_up_mv 30.8, step0_mv 1.187, half_step_lsb 0.4938, gap_lsb 0, carry_worst_lsb -0.4198, margin_mv -65.48
+     - span_down_mv 39.33, span_up_mv 36.4, step0_mv 1.187, half_step_lsb 0.4568, gap_lsb 0.6749, carry_worst_lsb 1.675, margin_mv 186.2
    * - trim
      - slow_low_rc
      - no mismatch
-     - span_down_mv 28.09, span_up_mv 26.47, step0_mv 1.033, half_step_lsb 0.4965, gap_lsb 0, carry_worst_lsb -0.4468, margin_mv -145.8
+     - span_down_mv 41.12, span_up_mv 33.98, step0_mv 1.157, half_step_lsb 0.4599, gap_lsb 0.8101, carry_worst_lsb 1.81, margin_mv 112.6
 
 Rows
 ----
@@ -137,24 +137,24 @@ Rows
    * - Row
      - Outcome
    * - conversion
-     - met on the schematic: 0.5744 LSB (at least -1, at most 1) at slow_low_rc level=0.5; 4 values from -0.40615 to 0.5744
+     - met on the schematic: 0.673731 LSB (at least -1, at most 1) at fast_hot_low level=0.5; 4 values from -0.1054 to 0.67373
    * - offset_after_trim
-     - met on the schematic: 0.096883 mV (at most 1) at fast_high_rc; 4 values from 0.07535 to 0.096883
+     - met on the schematic: 0.248499 mV (at most 1) at fast_high_rc; 4 values from 0.073584 to 0.2485
    * - decision_time
-     - met on the schematic: 2.43529 ns (at most 3.5) at slow_low_rc; 4 values from 1.1866 to 2.4353
+     - met on the schematic: 2.87992 ns (at most 3.5) at slow_low_rc; 4 values from 1.7951 to 2.8799
    * - trim_span_down
-     - met on the schematic: 28.0884 mV (at least 24) at slow_low_rc; 4 values from 28.088 to 39.836
+     - met on the schematic: 36.6113 mV (at least 24) at fast_hot_low; 4 values from 36.611 to 41.118
    * - trim_span_up
-     - met on the schematic: 26.4697 mV (at least 24) at slow_low_rc; 4 values from 26.47 to 40.334
+     - met on the schematic: 33.9795 mV (at least 24) at slow_low_rc; 4 values from 33.98 to 37.144
    * - trim_half_step
-     - met on the schematic: 0.493827 LSB (at least 0.35, at most 0.65) at slow_cold_high; 4 values from 0.49383 to 0.50538
+     - met on the schematic: 0.44856 LSB (at least 0.35, at most 0.65) at fast_hot_low; 4 values from 0.44856 to 0.45992
    * - trim_gap
-     - met on the schematic: 0 LSB (at most 0.5) at slow_cold_high; 4 values from 0 to 0
+     - missed on the schematic: 0.810127 LSB (at most 0.5) at slow_low_rc; 4 values from 0.35294 to 0.81013, 2 outside
    * - trim_carry_step
-     - missed on the schematic: -0.446809 LSB (at least 0.5, at most 1.5) at slow_low_rc; 4 values from -0.44681 to -0.34946, 4 outside
+     - missed on the schematic: 1.81013 LSB (at least 0.5, at most 1.5) at slow_low_rc; 4 values from 0.57613 to 1.8101, 2 outside
    * - trim_margin
-     - missed on the schematic: -145.753 mV (at least 0) at slow_low_rc; 4 values from -145.75 to 202.9, 2 outside
+     - met on the schematic: 112.577 mV (at least 0) at slow_low_rc; 4 values from 112.58 to 419.75
    * - read_noise
-     - missed on the schematic: 0.820578 mV rms (at most 0.8) at fast_high_rc; 4 values from 0.37253 to 0.82058, 1 outside
+     - missed on the schematic: 0.89875 mV rms (at most 0.8) at fast_high_rc; 4 values from 0.39463 to 0.89875, 2 outside
    * - tail_change
-     - met on the schematic: 0.0531462 % (at most 1) at fast_hot_low; 4 values from 0.033429 to 0.053146
+     - met on the schematic: 0.430622 % (at most 1) at slow_cold_high; 4 values from 0.087875 to 0.43062

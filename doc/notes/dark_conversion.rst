@@ -13,7 +13,7 @@ the two samples. See the note on the dark pedestal for its cause and what you mu
 Run
 ---
 
-The command ``signoff sim -j 4 benches/dark_conversion.toml column`` finished at 2026-12-26 01:59 UTC on the extracted (comparator, trim) and schematic netlists and exited with status 0. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
+The command ``signoff sim -j 8 benches/dark_conversion.toml column`` finished at 2026-12-26 05:04 UTC at commit 83a10fe, on the extracted (comparator, trim) and schematic netlists, and exited with status 0. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
 
 Figures
 -------
@@ -33,50 +33,50 @@ Figures
      - ff_hot_level_0.0_zero_input_0
      - no mismatch
      - 13
-     - 49.15
-     - 60.2
-     - 0.4187
-     - 33
+     - 49.32
+     - 60.19
+     - 0.3736
+     - 31
    * - column
      - ff_hot_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.1722
+     - 0.1031
      - 69.66
-     - -0.04409
-     - 33
+     - -0.0264
+     - 31
    * - column
      - ss_cold_level_0.0_zero_input_0
      - no mismatch
      - 6
-     - 23.11
+     - 23.1
      - 28.22
-     - 0.08385
-     - 33
+     - 0.08681
+     - 31
    * - column
      - ss_cold_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.303
+     - 0.2684
      - 37.47
-     - -0.07758
-     - 33
+     - -0.0687
+     - 31
    * - column
      - tt_level_0.0_zero_input_0
      - no mismatch
      - 8
-     - 29.43
+     - 29.42
      - 35.86
-     - 0.4647
-     - 33
+     - 0.4682
+     - 31
    * - column
      - tt_level_0.0_zero_input_1
      - no mismatch
      - 0
-     - 0.243
+     - 0.1686
      - 45.88
-     - -0.06221
-     - 33
+     - -0.04317
+     - 31
 
 Rows
 ----

@@ -11,7 +11,7 @@ tail margin and the trip memory that the bench prints are listed beside it.
 Run
 ---
 
-The command ``signoff sim -j 4 benches/decision_mismatch.toml decision`` finished at 2026-12-26 02:01 UTC on the extracted (comparator, trim) and schematic netlists and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
+The command ``signoff sim -j 8 benches/decision_mismatch.toml decision`` finished at 2026-12-26 05:02 UTC at commit 83a10fe, on the extracted (comparator, trim) and schematic netlists, and exited with status 1, as it does when a row is missed. Each run is named by its bench, its folder (corner, sweep values and sample) and its mismatch seed.
 
 Figures
 -------
@@ -30,83 +30,83 @@ Figures
    * - decision
      - ss_cold_sample_1
      - 1
-     - 2.891
-     - 2.839
-     - 2.891
-     - 4.752
-     - 1.25
+     - 2.974
+     - 2.887
+     - 2.974
+     - 15.91
+     - 0.4844
    * - decision
      - ss_cold_sample_10
      - 10
-     - 2.884
-     - 2.811
-     - 2.884
-     - -6.515
-     - 0.875
+     - 2.93
+     - 2.833
+     - 2.93
+     - 6.852
+     - 0.4531
    * - decision
      - ss_cold_sample_2
      - 2
-     - 2.702
-     - 2.702
-     - 2.684
-     - -17.06
-     - 1.469
+     - 2.818
+     - 2.814
+     - 2.818
+     - -4.927
+     - 0.5938
    * - decision
      - ss_cold_sample_3
      - 3
-     - 2.735
-     - 2.671
-     - 2.735
-     - -11.99
-     - 1.344
+     - 2.738
+     - 2.706
+     - 2.738
+     - -8.763
+     - 0.6406
    * - decision
      - ss_cold_sample_4
      - 4
-     - 2.689
-     - 2.568
-     - 2.689
-     - -21.31
-     - 1.281
+     - 2.815
+     - 2.668
+     - 2.815
+     - -0.7026
+     - 0.6406
    * - decision
      - ss_cold_sample_5
      - 5
-     - 2.802
-     - 2.736
-     - 2.802
-     - 0.163
-     - 0.9375
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
    * - decision
      - ss_cold_sample_6
      - 6
-     - 2.797
-     - 2.728
-     - 2.797
-     - -5.745
-     - 0.7188
+     - 2.739
+     - 2.644
+     - 2.739
+     - -15.63
+     - 0.9375
    * - decision
      - ss_cold_sample_7
      - 7
-     - 2.751
-     - 2.63
-     - 2.751
-     - -10.59
-     - 0.3125
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
    * - decision
      - ss_cold_sample_8
      - 8
-     - 2.824
-     - 2.745
-     - 2.824
-     - 1.147
-     - 1.047
+     - 2.831
+     - 2.758
+     - 2.831
+     - -5.973
+     - 0.5938
    * - decision
      - ss_cold_sample_9
      - 9
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
+     - 2.775
+     - 2.633
+     - 2.775
+     - -5.527
+     - 0.3281
 
 Spread over the samples
 -----------------------
@@ -121,11 +121,11 @@ Spread over the samples
      - Least
      - Greatest
    * - ss_cold
-     - 9
-     - 2.786
-     - 0.07325
-     - 2.689
-     - 2.891
+     - 8
+     - 2.827
+     - 0.08514
+     - 2.738
+     - 2.974
 
 Rows
 ----
@@ -136,7 +136,7 @@ Rows
    * - Row
      - Outcome
    * - decision_time_mismatch
-     - not measured: 1 of 10 runs gave no value: at ss_cold sample 9, ngspice: exit code 1; see build/decision_mismatch/spec/decision/ss_cold_sample_9/run.log
+     - not measured: 2 of 10 runs gave no value: at ss_cold sample 5, ngspice: exit code 1; see build/decision_mismatch/spec/decision/ss_cold_sample_5/run.log
 
 
-These runs printed no value for some figures, so they failed: decision ss_cold_sample_9.
+These runs printed no value for some figures, so they failed: decision ss_cold_sample_5, decision ss_cold_sample_7.
