@@ -997,11 +997,11 @@ def draw_latch(cell, row, y0):
         square(cell, "mcon", xc, vss_y, CONTACT / 2)
         riser(xc, nets["vss"], vss_y)
 
-    def chain(x, flip, contact_right):
+    def chain(x, contact_right):
         """The clocked halves MA, RSTP, RSTN and MB sharing one diffusion, gates on one bar, with
-        the bar's contact at the tile's outer end."""
+        the bar's contact at the tile's outer end. Both chains keep one order, D1 on the left,
+        as the exchange of sides in the mirror half asks."""
         order = [nets["first"], nets["outp"], nets["vss"], nets["outn"], nets["second"]]
-        order = order[::-1] if flip else order
         end = x + 2 * END_SD + 4 * length_c + 3 * INNER_SD
         cell.box("diff", x, n_low, end, n_high)
         gates = [x + END_SD + index * (length_c + INNER_SD) for index in range(4)]
@@ -1069,9 +1069,15 @@ def draw_latch(cell, row, y0):
         cell.box("li", min(xc, supply_x) - CONTACT / 2, join_y - 0.085,
                  max(xc, supply_x) + CONTACT / 2, join_y + 0.085)
 
-    def tapped_half(x, output, gate, well, flip):
-        tap_x = x + TAP_WIDTH / 2
-        end, supply = inverter(x + TAP_WIDTH + 0.4, output, gate, well, flip)
+    def half(x, output, gate, well, flip, tap_left):
+        """One inverter half with its well tap on one side; return the right edge of its well."""
+        if tap_left:
+            tap_x = x + TAP_WIDTH / 2
+            end, supply = inverter(x + TAP_WIDTH + 0.4, output, gate, well, flip)
+        else:
+            end, supply = inverter(x, output, gate, well, flip)
+            tap_x = end + 0.4 + TAP_WIDTH / 2
+            end = tap_x + TAP_WIDTH / 2
         well_tap(tap_x, supply)
         pin_column(supply, well, join_y)
         return end
@@ -1083,40 +1089,25 @@ def draw_latch(cell, row, y0):
     x = 0.5
     substrate_tap(x)
     line_start = x + 1.2
-    x = chain(line_start, False, False) + 0.6
+    x = chain(line_start, False) + 0.6
 
-    # Inverter halves with their wells and well taps, each in its own well
+    # Inverter halves, each in its own well with its tap at the tile's outer side
+    a_side = (nets["outp"], nets["outn"], nets["first"])
+    b_side = (nets["outn"], nets["outp"], nets["second"])
+    halves = [(a_side, False, False), (b_side, True, False), (a_side, False, True), (b_side, True, True)]
+    well_gap = 0.18 + 1.27 + 0.18
     wells = []
-    start = x
-    end, supply = inverter(x, nets["outp"], nets["outn"], nets["first"], False)
-    tap_x = end + 0.4 + TAP_WIDTH / 2
-    well_tap(tap_x, supply)
-    pin_column(supply, nets["first"], join_y)
-    wells.append((start, tap_x + TAP_WIDTH / 2))
-    x = tap_x + TAP_WIDTH / 2 + 0.18 + 1.27 + 0.18
-
-    start = x
-    end, supply = inverter(x, nets["outn"], nets["outp"], nets["second"], True)
-    tap_x = end + 0.4 + TAP_WIDTH / 2
-    well_tap(tap_x, supply)
-    pin_column(supply, nets["second"], join_y)
-    wells.append((start, tap_x + TAP_WIDTH / 2))
-    x = tap_x + TAP_WIDTH / 2 + 0.18 + 1.27 + 0.18
-
-    # Swap the output lines at the centre, so that each output spends half its length on each
-    twist = x - 0.18 - 1.27 / 2
-    line_y = {nets["outp"]: high_line, nets["outn"]: low_line}
-    start = x
-    end = tapped_half(x, nets["outp"], nets["outn"], nets["first"], False)
-    wells.append((start, end))
-    x = end + 0.18 + 1.27 + 0.18
-
-    start = x
-    end = tapped_half(x, nets["outn"], nets["outp"], nets["second"], True)
-    wells.append((start, end))
+    for index, (side, flip, tap_left) in enumerate(halves):
+        if index == 2:
+            # Swap the output lines at the centre, so that each output spends half its length on each
+            twist = x - 0.18 - 1.27 / 2
+            line_y = {nets["outp"]: high_line, nets["outn"]: low_line}
+        end = half(x, *side, flip, tap_left)
+        wells.append((x, end))
+        x = end + well_gap
     x = end + 0.6
 
-    x = chain(x, False, True) + 1.2
+    x = chain(x, True) + 1.2
     substrate_tap(x)
     right = x + 0.5
 
