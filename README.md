@@ -93,11 +93,12 @@ reason, and so do the parts not built yet.
 | offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.81002 mV | ss_cold sample 10 | missed (extracted), gates nothing |
 | core_decision_time | at most 3.5 ns | 2.38906 ns | ss_cold | met (extracted) |
 
-The extraction adds about 23 fF to each of D1 and D2 in the comparator, 15 fF in the trim array
-and 5 fF to each output (see `doc/notes/layout.rst`), and about 70 fF to each pair source, part of
-it the quads' wells. pair_sigma, met in earlier runs, is missed: over thirty samples the
-untrimmed offset's sigma is about 9.3 mV, and the ten samples that met it were a favourable draw
-(see `doc/notes/pair_sigma.rst`). The same latch PMOS mismatch, seen at the input through a
+The extraction of this layout (read from a per-bench core run of the same drawing) adds about 23 fF to each of D1 and D2 in the
+comparator, 15 fF in the trim array and 5 fF to each output (see `doc/notes/layout.rst`), and about
+70 fF to each pair source, part of it the quads' wells. pair_sigma, met in earlier runs, is
+missed: over thirty samples the untrimmed offset's sigma is 9.30 mV (pairs bench at tt,
+extracted, a per-bench run of commit d3b4305, whose netlist this run shares), and the ten
+samples that met it before were a favourable draw (see `doc/notes/pair_sigma.rst`). The same latch PMOS mismatch, seen at the input through a
 first-stage gain that falls with temperature, sets the drift (`doc/notes/drift_drawn.rst`). The
 column bench reads the held level where the first ramp step compares it
 (`doc/notes/held_read.rst`). The noise figures are .noise estimates of a clocked circuit, because
