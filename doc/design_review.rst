@@ -554,3 +554,83 @@ in the notes it cites.
        input and ramp units at W=10 gave 7.43 mV at 133.6 uW (see the note on the offset sigma
        before trim).
      - Row pair_sigma, pending.
+
+Review of the drawn core
+------------------------
+
+A reviewer who had no part in the drawn core read the netlists, benches, notes, layout script
+and pending list of commit e91a3e7, ran the core bench at tt (seven variants) and ss_cold (three),
+the trim bench at ss_cold without mismatch, the decision bench at ss_cold (four variants), a
+column run at tt and three operating-point decks, and a clean-clone CI run. K4 and K5 are repaired
+here without a change to the circuit. K1, K2 and K3 need a redesign of the first stage, the ramp
+hold and the trim array, and stay open with their rows on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The first stage hands over to the latch after a gain of about 2.4. INN and RAMPN both sit
+       at VCM in a row, so pair B adds half of each first-stage node's current and no signal, and
+       the gain is about (gm/I of one input device) x (first-stage level at the handover) / 2.
+       10 mV on latch PMOS MP1 moves the trip by 3.4, 4.2 and 5.3 mV at -20, 27 and 85 C (core
+       bench, tt, schematic), which sets the drift, half of the pair sigma and the latch's noise
+       term. The lvt input quads alone give about 8 mV of sigma at the kit's 13.89 mV um slope.
+     - high
+     - Open. The first stage is to be re-derived from a budget of gain, matching, noise and power
+       by group, and redesigned.
+     - Rows pair_sigma, drift and read_noise, pending.
+   * - K2
+     - The ramp hold does not settle in reset at ss_cold. Its standard PMOS switch has a threshold
+       of 0.97 V at 0.9 V and -20 C and passes about 30 uS against 700 uS for the lvt NMOS beside
+       it, so about 4 % of each evaluation's kick stays on ramp_p, which is 0.87 of the 0.92 mV
+       memory (decision bench, ss_cold, extracted). The decision bench also steps its ramp
+       upward, which a conversion never does, and its 2 mV fine window cannot read a larger
+       memory.
+     - high
+     - Open: hold switches that restore the hold at every corner within the power row, and
+       priors made as a conversion makes them. The switch's comment in the comparator netlist,
+       which said that the PMOS carries the upper ramp levels, is corrected.
+     - Row decision_memory and the finding decision_window, pending.
+   * - K3
+     - The trim steps fail at ss_cold with no mismatch: carries of 1.26, 1.84 and 1.34 bit-0
+       steps and a gap of 0.84 (trim bench, ss_cold, no samples, extracted), because bits 3 to 5
+       are whole gates and bits 0 to 2 are 0.05 um length differences of about 0.23 fF, whose
+       ratio moves with corner. The members' capacitance knee lies at 717 mV, near where the latch
+       takes over at ss_cold, so trim_margin, read at the output split, overstates the margin.
+       Each code change also hands D1 or D2 to other transmission gates, whose channel charge
+       scatters under mismatch.
+     - high
+     - Open: every bit built from one element and one unit, no switch channel on D1 or D2 whose
+       charge follows the code, and the margin judged where the latch takes over. The pending
+       reasons of trim_gap and trim_carry_step now give this cause.
+     - Rows trim_half_step, trim_gap, trim_carry_step, trim_monotonic and offset_after_trim,
+       pending.
+   * - K4
+     - CI took 57 min 39 s on 8 cores for about 380 CPU-minutes of simulation, so a machine with
+       2 cores would need over 2.5 hours against CI's 2 hours.
+     - high
+     - The benches are made lean without dropping a row, corner, sample or check, and .ci/run
+       prints its elapsed time and the CPU time of its children.
+     - The times that .ci/run prints; the note on bench run times.
+   * - K5
+     - The pending row sim_wording called signoff's "on the schematic" wording a tool defect.
+       signoff marks a row schematic whenever any cell of its bench has no layout, which is true of
+       every macro bench, and no verdict changes.
+     - medium
+     - The row is removed. The README says which cells are extracted.
+     - Reading.
+   * - K6
+     - ramp_p and ramp_n couple unequally to the clocks (clkb 0.28 against 1.11 fF, clke 1.16
+       against 0.71 fF, clkd 0.93 against 1.14 fF, extracted comparator). A quad reordered
+       A A B B would pass DRC, LVS and every bench, because the kit's mismatch has no gradient
+       term.
+     - medium
+     - Open: twin nets routed alike against every clock, and a layout script that refuses a quad
+       whose devices' centroids differ, in the redraw.
+     - The layout note's coupling table and the planted layout fault, when redrawn.

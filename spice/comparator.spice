@@ -21,7 +21,7 @@ XBIASCAP VDD18 TBIAS VDD18 VDD18 sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=
 * Near 0.9 V at ss_cold a standard NMOS has little gate drive left after body effect, so the NMOS
 * is lvt and each PMOS sits in its own well on the ramp pin, without body effect.
 XSRPN ramp_p clkb RAMPP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W=16 settled faster at ss_cold but moved the 90 % code at ff_hot by -1.8 LSB
-XSRPP ramp_p clkd RAMPP RAMPP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the upper ramp levels
+XSRPP ramp_p clkd RAMPP RAMPP sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standard Vt; at 0.9 V and ss_cold it passes about 30 uS against the NMOS's 700 uS, so it barely helps the hold settle there
 XSRNN ramp_n clkb RAMPN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the RAMPP switch
 XSRNP ramp_n clkd RAMPN RAMPN sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
