@@ -69,6 +69,15 @@ crossings: rtl
 
 .PHONY: mismatch_codes dark_conversion decision_mismatch crossings
 
+# Trim search benches and its flow, run into build/logic and build/flow
+sar_bench sar_reset:
+	python3 benches/logic_bench.py $@
+
+flow:
+	NUM_CORES=$(JOBS) bash flow/run.sh
+
+.PHONY: sar_bench sar_reset flow
+
 test:
 	python3 -m pytest -v tests
 
