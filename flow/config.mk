@@ -17,7 +17,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.3
 
 # Floorplan
 # The die is larger than the cells need, so that the met4 and met5 straps of the stock grid land on it.
