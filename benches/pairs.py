@@ -33,7 +33,8 @@ rrampp rampp_source rampp 200
 rrampn cm rampn 200
 
 * clock with real edges
-vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* Every transient starts from the operating point, so the first edge comes after 1 ns.
+vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rclk clk_source clk 100
 
 * comparator, trim at mid code, latch and its load
@@ -60,8 +61,8 @@ let hi = 0.05
 let ends_ok = 1
 let level = 0.9 + lo
 alter vrampp dc = level
-tran 20p 25n
-meas tran dout_low find v(dout) at=24n
+tran 20p 21n
+meas tran dout_low find v(dout) at=20n
 if dout_low < 0.9
   setplot const
   let ends_ok = 0
@@ -69,21 +70,22 @@ end
 setplot const
 let level = 0.9 + hi
 alter vrampp dc = level
-tran 20p 25n
-meas tran dout_high find v(dout) at=24n
+tran 20p 21n
+meas tran dout_high find v(dout) at=20n
 if dout_high > 0.9
   setplot const
   let ends_ok = 0
 end
 
 * Bisect the trip point
-repeat 15
+* Eleven steps close the window to 49 uV, well inside what an offset sigma needs.
+repeat 11
   setplot const
   let mid = (lo + hi) / 2
   let level = 0.9 + mid
   alter vrampp dc = level
-  tran 20p 25n
-  meas tran dout_mid find v(dout) at=24n
+  tran 20p 21n
+  meas tran dout_mid find v(dout) at=20n
   if dout_mid > 0.9
     setplot const
     let lo = mid
