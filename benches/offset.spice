@@ -35,13 +35,33 @@ rrampn rampn_source rampn 300
 
 .include $ROOT/benches/test_mode.spice
 
+* DOUT during the sweep, for the control block to stop on
+bsweep_decision sweep_decision 0 v = time > 499n ? v(dout) : 0
+rsweep_decision sweep_decision 0 1meg
+
 .control
 set num_threads=1
-save vdd18 dout rampp rampn trim0 trim1 trim2 trim3 trim4 trim5 search xdut.inp xdut.inn
+save vdd18 dout rampp rampn trim0 trim1 trim2 trim3 trim4 trim5 search xdut.inp xdut.inn sweep_decision
+
+* Stop at the trip
+* The levels below the trip add nothing, so the run pauses at the sweep's first high decision.
+* A pause before the trip would change the run: one at 499 ns, resumed at once, moved the trip
+* by one sweep step at ff_hot.
+stop when v(sweep_decision) > 0.9
 
 * Give the maximum step. By default it equals the 20 ps print step, and the run
 * then stops on a collapsed timestep at the first row-line breakpoint.
 tran 20p 1525n 0 1n
+
+* Go on far enough for the measurement to read the trip's decision
+let risen = time[length(time) - 1]
+delete all
+if risen lt 1500n
+  let last_read = risen + 8n
+  stop when time > $&last_read
+  resume
+  delete all
+end
 
 * write waveforms for the measurements
 set wr_singlescale

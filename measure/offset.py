@@ -41,6 +41,15 @@ def binary_code(levels, threshold):
     return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)
 
 
+def levels_in_record(table, sweep_start=SWEEP_START, clock=CLOCK):
+    """Number of tested levels whose decision lies inside the record; the run ends at the trip."""
+    last = table["time"][-1]
+    count = sum(edge + DECISION_READ <= last for edge in tested_edges(sweep_start, SWEEP_LEVELS, clock))
+    if count == 0:
+        raise MeasureError("the record ends before the first tested level's decision")
+    return count
+
+
 def tested_edges(sweep_start=SWEEP_START, levels=SWEEP_LEVELS, clock=CLOCK):
     """Clock edges of the levels under test; each follows its prior by one clock."""
     return [sweep_start + (2 * index + 1) * clock for index in range(levels)]
@@ -59,6 +68,7 @@ def sweep_offset(table, sweep_start=SWEEP_START, levels=SWEEP_LEVELS, clock=CLOC
     """
     time = table["time"]
     threshold = sample(time, table["v(vdd18)"], sweep_start) / 2
+    levels = min(levels, levels_in_record(table, sweep_start, clock))
     edges = tested_edges(sweep_start, levels, clock)
     decisions = [sample(time, table["v(dout)"], edge + DECISION_READ) for edge in edges]
     step = trip_step(decisions, threshold)
@@ -78,8 +88,9 @@ def sweep_offset(table, sweep_start=SWEEP_START, levels=SWEEP_LEVELS, clock=CLOC
 
 
 def held_movement(table, sweep_start=SWEEP_START, levels=SWEEP_LEVELS, clock=CLOCK):
-    """Span in volts of INP - INN read just before each tested edge of the sweep."""
+    """Span in volts of INP - INN read just before each tested edge of the sweep up to the trip."""
     time = table["time"]
+    levels = min(levels, levels_in_record(table, sweep_start, clock))
     held = [sample(time, table["v(xdut.inp)"], edge + SETTLED_READ)
             - sample(time, table["v(xdut.inn)"], edge + SETTLED_READ)
             for edge in tested_edges(sweep_start, levels, clock)]
@@ -102,12 +113,17 @@ def clock_edges(sweep_start=SWEEP_START, levels=SWEEP_LEVELS, clock=CLOCK):
     return edges
 
 
+def edges_in_record(table, sweep_start=SWEEP_START, levels=SWEEP_LEVELS, clock=CLOCK):
+    """The clock edges that the record reaches."""
+    return [edge for edge in clock_edges(sweep_start, levels, clock) if edge <= table["time"][-1]]
+
+
 def search_decisions(table, sweep_start=SWEEP_START, levels=SWEEP_LEVELS, clock=CLOCK):
     """Number of clock edges at which SEARCH is high."""
     time = table["time"]
     threshold = sample(time, table["v(vdd18)"], SEARCH_START) / 2
     return sum(sample(time, table["v(search)"], edge) > threshold
-               for edge in clock_edges(sweep_start, levels, clock))
+               for edge in edges_in_record(table, sweep_start, levels, clock))
 
 
 def trim_code(table, when=TRIM_READ):

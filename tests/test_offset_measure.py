@@ -125,7 +125,40 @@ def test_held_movement_is_the_span_of_the_differential():
     assert offset.held_movement(table) == pytest.approx(6e-6 * (offset.SWEEP_LEVELS - 1), rel=1e-6)
 
 
-def test_held_movement_of_a_short_record_fails():
-    table = {name: values[:30] for name, values in synthetic_sweep(0.9015).items()}
-    with pytest.raises(MeasureError, match="outside the record"):
+def ended_after_the_trip(table, trip_level):
+    """The record cut 9.5 ns after the tested edge of trip_level, as the bench ends its run."""
+    end = offset.tested_edges()[trip_level] + 9.5e-9
+    keep = 1 + min(range(len(table["time"])), key=lambda index: abs(table["time"][index] - end))
+    return {name: values[:keep] for name, values in table.items()}
+
+
+def test_record_that_ends_at_the_trip_gives_the_same_offset():
+    # trips between tested levels 17 and 18, 0.9016 and 0.9014 V
+    table = ended_after_the_trip(synthetic_sweep(0.9015), 18)
+    assert offset.levels_in_record(table) == 19
+    assert sweep_offset(table) == pytest.approx(0.5e-3, abs=1e-7)
+
+
+def test_record_that_ends_before_the_trip_fails():
+    table = ended_after_the_trip(synthetic_sweep(0.9015), 17)
+    with pytest.raises(MeasureError, match="18 steps all decide low"):
+        sweep_offset(table)
+
+
+def test_held_movement_stops_at_the_end_of_the_record():
+    table = synthetic_sweep(0.9015)
+    table["v(xdut.inp)"] = [0.905 + 1e-6 * index for index in range(len(table["time"]))]
+    # INP rises 1 uV per point, six points per tested level, over the 19 levels up to the trip
+    assert offset.held_movement(ended_after_the_trip(table, 18)) == pytest.approx(6e-6 * 18, rel=1e-6)
+
+
+def test_record_without_a_tested_level_fails():
+    table = {name: values[:2] for name, values in synthetic_sweep(0.9015).items()}
+    with pytest.raises(MeasureError, match="before the first tested level"):
         offset.held_movement(table)
+
+
+def test_search_decisions_in_a_record_that_ends_at_the_trip():
+    table = search_table(search_edges(6))
+    keep = sum(moment <= offset.tested_edges()[3] + 9.5e-9 for moment in table["time"])
+    assert offset.search_decisions({name: values[:keep] for name, values in table.items()}) == 6
