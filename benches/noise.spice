@@ -198,6 +198,15 @@ xkick3 col_t ibias_kick3 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={la
 xkick4 col_t ibias_kick4 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={latch_kick4} kick_charge={second_charge}
 xkick5 col_t ibias_kick5 vcm_source clk_t vdd33 vdd18 0 latch_kick kick_time={latch_kick5} kick_charge={second_charge}
 
+* mark the largest output splits
+* The control block stops each transient on them, because nothing after a split of 100 mV is read.
+bsplit_steps split_steps 0 v = max(abs(v(xhigh.xdut.outp) - v(xhigh.xdut.outn)),
++ abs(v(xlow.xdut.outp) - v(xlow.xdut.outn)))
+rsplit_steps split_steps 0 1meg
+bsplit_all split_all 0 v = max(v(split_steps), max(abs(v(xfirst.xdut.outp) - v(xfirst.xdut.outn)),
++ abs(v(xsecond.xdut.outp) - v(xsecond.xdut.outn))))
+rsplit_all split_all 0 1meg
+
 * start every output latch with DOUT low
 * It is low before the ramp crosses the held level.
 .nodeset v(xf.xlatch.q_n)={vdd} v(dout_f)=0 v(xa.xlatch.q_n)={vdd} v(dout_a)=0
@@ -277,7 +286,9 @@ print ramp_capacitance_ff
 * time the decision
 * A first transient finds the read time, and the five latch charges are then placed at the
 * middles of five equal spans from the clock edge to the read.
+stop when v(split_steps) > 0.12
 tran 5p 4n 0 10p
+delete all
 let high_split = v(xhigh.xdut.outp) - v(xhigh.xdut.outn)
 let low_split = v(xlow.xdut.outp) - v(xlow.xdut.outn)
 let larger_step = (abs(high_split) + abs(low_split) + abs(abs(high_split) - abs(low_split)))/2
@@ -307,7 +318,9 @@ reset
 * against one on D1. This treats the comparator as linear about its decision. The reset
 * charges are weighed as if they came at the start of evaluation, and each latch charge at
 * its own time.
+stop when v(split_all) > 0.12
 tran 5p 4n 0 10p
+delete all
 let high_split = v(xhigh.xdut.outp) - v(xhigh.xdut.outn)
 let low_split = v(xlow.xdut.outp) - v(xlow.xdut.outn)
 let first_split = v(xfirst.xdut.outp) - v(xfirst.xdut.outn)
