@@ -21,7 +21,8 @@ Each level under test now follows a prior decision one ramp step above it, which
 the step before a trip does in a conversion, and only the tested decisions are read. The tested
 levels fall in 0.2 mV steps over the same window of 5 mV either side of VCM, so the sweep takes
 102 clocks in place of 101 and the trip is read to within 0.1 mV. The measurement fails if a
-prior up to the trip decided high.
+prior up to the trip decided high. The run now ends 8 ns after the sweep's first high decision,
+because the levels below the trip add nothing (the note "Run time of the sign-off benches").
 
 On the schematic at tt, the old sweep and the new one agree within 0.1 mV:
 

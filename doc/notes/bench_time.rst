@@ -1,0 +1,200 @@
+Run time of the sign-off benches
+================================
+
+CI simulates every bench once for each corner, sample and sweep value that its rows name. The
+whole CI must stay within about 200 CPU-minutes of simulation, so that a machine with two cores
+still finishes inside the two hours that CI has (design review, finding K4). The benches below
+were timed one run at a time, with one ngspice thread, on the extracted comparator and trim
+array with the other blocks schematic, while other simulations shared the machine. The times
+are those of the run folders (one ngspice process at full load, so wall time is CPU time) of
+``signoff sim signoff/huacol.toml BENCH --corner tt -j 1``
+(``signoff/comparator.toml`` for core), with ``--samples 2`` for rows with samples, because
+signoff takes no ``--samples 1``. "Before" is the tree of commit 5709b69, "after" the tree of
+this note's commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU per run before
+     - CPU per run after
+     - CPU-minutes in CI before
+     - CPU-minutes in CI after
+   * - trim
+     - 33
+     - 10.4 min
+     - unchanged
+     - 343
+     - 343
+   * - drift
+     - 15
+     - 11.2 min
+     - 6.5 min
+     - 168
+     - 98
+   * - offset
+     - 30
+     - 3.7 min
+     - 2.1 min
+     - 111
+     - 63
+   * - pairs
+     - 50
+     - 1.8 min
+     - 1.25 min
+     - 90
+     - 62
+   * - column
+     - 9
+     - 4.0 min
+     - unchanged
+     - 36
+     - 36
+   * - noise
+     - 3
+     - 6.3 min
+     - 4.8 min
+     - 19
+     - 15
+   * - decision
+     - 3
+     - 4.7 min
+     - unchanged
+     - 14
+     - 14
+   * - tail
+     - 3
+     - 3.7 min
+     - unchanged
+     - 11
+     - 11
+   * - core
+     - 3
+     - 0.7 min
+     - unchanged
+     - 2
+     - 2
+   * - total
+     -
+     -
+     -
+     - 794
+     - 644
+
+The per-run times were taken at tt. Those of the other corners differ (the noise bench took
+7.6 min before and 5.7 min after at ss_cold), and the CI run of
+commit e91a3e7, on an otherwise idle machine, took about half of these for every bench (trim
+4.5 min, drift 5.2, offset 1.9, pairs 1.1 and column 2 minutes a run).
+
+Offset and drift
+----------------
+
+The offset bench sweeps the ramp down in 0.2 mV steps from VCM + 5 mV, each level after its
+prior, and reads the trip at the first level that decides high. The levels below the trip add
+nothing to any figure, so the run now pauses at the sweep's first high decision and goes on
+only 8 ns further, far enough for the measurement to read that decision. The sweep up to the
+trip is the same as before, clock for clock. The drift bench builds its three decks from the
+offset deck, so it ends each of them the same way. held_move_mv now spans the levels up to the
+trip only.
+
+The pause is triggered from a copy of DOUT that stays at zero until 499 ns, so the run is not
+interrupted before the trip. An interruption changes the run: a pause at 499 ns alone (resumed
+at once) moved the trip at ff_hot by one sweep step, 0.19 mV, in both samples tried, while
+ss_cold stayed within 1 uV. A trip read at ff_hot is therefore only repeatable to about one
+sweep step under changes that leave the circuit as it is.
+
+Pairs
+-----
+
+The pairs bench bisects the trip from the operating point in a fresh transient for every level,
+after checking both ends of its +-50 mV window. Eleven steps in place of fifteen close the
+window to 49 uV, and the clock now starts 1 ns after the operating point in place of 5 ns, with
+every decision read 9 ns after its edge as before. The four idle nanoseconds and four steps
+are all that was taken out.
+
+Noise
+-----
+
+The noise bench takes its spectra at twenty points a decade in place of a hundred, and the
+latch's noise current only over the white band from 100 MHz to 1 GHz, which is all that the
+measurement reads from it. Decimating the spectra of the run before the change to twenty points
+a decade moved read_noise_mv by 0.00001 mV. Its two transients now stop once the largest output
+split passes 120 mV, because nothing after the 100 mV split is read. The read time and every
+figure came out the same to the last digit at tt. Most of what remains is fourteen operating
+points of a circuit of 23,380 equations (about 13 s each), one for every AC and noise analysis.
+
+What was tried and not taken
+----------------------------
+
+* Trim, coarse steps at reltol=1e-4: a transient at 1e-4 takes well under half the time of one
+  at 1e-5, but on sample 1 at tt seven bisection steps at 1e-4 placed the trip of code 32
+  between 5.00 and 6.25 mV above VCM, where the bench at 1e-5 finds it at 8.60 mV. A coarse pass at 1e-4 does not
+  bracket the trip that the figures need.
+* Trim, interpolated fine steps: near the trip each test's OUTP - OUTN split grows in proportion
+  to the input before it saturates, so two levels that decide apart give the trip by
+  interpolation, in three or four steps in place of eight. The search was written, but it was
+  not validated against the bisection at the three corners, so the bench keeps its bisection.
+* Offset, a bisection of the same grid in one transient (about 65 s a run at tt), and a coarse
+  pass over every fifth level followed by a fine one: the bisection agreed within 10 uV at tt,
+  and both moved a trip at ff_hot by one sweep step, because their tests follow other decisions
+  than those of a falling sweep.
+* Pairs, all levels in one transient: the offset moved by up to 1.65 mV (-8.99 to -7.34 mV, tt,
+  pair 5, sample 2), because every test then follows the decisions of the one before rather
+  than an operating point.
+
+Figures before and after
+------------------------
+
+Every figure of a bench was compared between the run before and the run after, with
+``--samples 2`` at each corner named below, extracted. The codes agree in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench, corner, sample)
+     - Before
+     - After
+   * - offset_mv (offset, tt, 1 / 2)
+     - -0.581045 / 0.507602
+     - -0.581543 / 0.507510
+   * - offset_mv (offset, ss_cold, 1 / 2)
+     - 0.457736 / 0.382210
+     - 0.458426 / 0.381626
+   * - offset_mv (offset, ff_hot, 1 / 2)
+     - 0.480614 / 0.404052
+     - 0.480622 / 0.209491
+   * - drift_mv, offset at 27, -20 and 85 C (drift, tt, 1)
+     - 1.45735, -0.581045, -1.04923, 0.876307
+     - 1.45796, -0.581543, -1.04827, 0.876413
+   * - drift_mv, offset at 27, -20 and 85 C (drift, tt, 2)
+     - 0.348367, 0.507602, 0.855969, 0.177222
+     - 0.349131, 0.507510, 0.856641, 0.176869
+   * - offset_mv (pairs, tt, pair 5, 1 / 2)
+     - 22.0871 / -8.9859
+     - 22.0947 / -9.0088
+   * - read_noise_mv, comparator_noise_mv (noise, tt)
+     - 0.572639, 0.501787
+     - 0.572626, 0.501804
+   * - read_noise_mv, comparator_noise_mv (noise, ss_cold)
+     - 0.384694, 0.292048
+     - 0.384673, 0.292065
+
+The offset and drift figures agree within 1 uV except at ff_hot sample 2, which moved by one sweep step.
+There the level that decides first in the run after (grid index 26) took 3 ns to resolve, so it
+lies within microvolts of the trip, and the two runs already differ by about 1 uV on the held
+nodes from the search on (450 ns), because the added stop node changes the solver's rounding.
+Which of the two neighbouring levels trips is then not fixed by the circuit, and the bench
+reads it to one sweep step, 0.2 mV, in either run. The pairs offsets agree within the 49 uV
+window of the shorter bisection. held_move_mv shrinks, as it now spans the sweep up to the trip
+(0.10 and 0.14 mV at tt against 0.23 mV over the whole sweep).
+
+What is left
+------------
+
+These changes take the benches from about 794 to 644 CPU-minutes on this machine, 19 % less.
+Scaled to the CI machine, which ran them about twice as fast, that is about 310 CPU-minutes
+against the 150 that these benches may take, so the budget is not met. The trim bench, 53 % of
+what is left, is where the rest must come from, and its bisection was kept because neither
+faster search could be shown to give the same trips (see above). The column, tail and decision
+benches simulate a whole row or a fixed number of fresh transients and were not changed.
