@@ -33,77 +33,25 @@ The comparator and the trim array are drawn by a klayout.db script with common-c
 quads, and the macro's benches simulate their extracted netlists (capacitance only). The other
 blocks are simulated from their schematics, with estimated wire loads between blocks.
 
-## Pins
-
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| COL | in | 3.3 V analog | Column line from the pixel array |
-| IBIAS | in | 1 uA | Reference current for the column sink (5 uA) and the comparator tails (5 uA bias branch) |
-| VCM | in | 0.9 V | Common mode for AZ, TM and RAMPN |
-| RAMPP, RAMPN | in | 0.4 to 0.9 V | Ramp pair, 128 steps of 0.5 V / 128 on RAMPP, RAMPN at VCM, changing while CLK is low |
-| CLK | in | 1.8 V | Comparator clock, 100 MHz, evaluation while high, running only for the search and the ramp |
-| AZ | in | 1.8 V | Resets INP and INN to VCM |
-| SHR, SHS | in | 1.8 V | Sample the reset and signal levels (shifted to 3.3 V inside) |
-| TM | in | 1.8 V | Test mode, ties both column-side plates to VCM |
-| SEARCH | in | 1.8 V | Half-step element, high during the six search decisions |
-| TRIM[5:0] | in | 1.8 V | Trim code from the search or from fuses |
-| DOUT | out | 1.8 V | Latched decision, high once the ramp has passed the held level |
-| VDD33, VDD18, VSS | supply | 3.3 V, 1.8 V | |
-
 ## Results
 
-Every figure below was printed by one run, `.ci/run` on a clean clone of commit cb520ac, and each
-is the worst over the corners, levels and mismatch seeds that its row names. The macro's rows
-(signoff/huacol.toml) simulate the extracted comparator and trim array (capacitance only) with
-the schematics of the other blocks, which carry junction areas and estimated wire loads between
-blocks. core_decision_time comes from the same extraction in the drawn core's own configuration
-(signoff/comparator.toml), where both cells also pass DRC, LVS and extraction and the planted
-layout fault is caught. None comes from the model, which is not built yet. The limits are the
-specification's, except the own rows. Rows that are not met stand in `signoff/pending` with their
-reason, and so do the parts not built yet.
+<!-- results: written by doc/datasheet.py -->
+(the table is written by doc/datasheet.py from the run named in it)
+<!-- end of results -->
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| model_agreement | at most 1 codes | none | - | not built yet, pending |
-| codes | at least -1, at most 1 LSB | 0.93102 LSB | ff_hot level=0.5 | met (extracted) |
-| conversion | at least -1, at most 1 LSB | 0.93102 LSB | ff_hot level=0.5 | met (extracted) |
-| conversion_typical | at least -1, at most 1 LSB | 0.15006 LSB | tt level=0.5 | met (extracted) |
-| power | at most 130 uW | 127.873 uW | tt level=0.5 | met (extracted) |
-| drift | at most 3 mV | 4.27091 mV | ff_hot sample 3 | missed (extracted), pending |
-| offset_after_trim | at most 1 mV | 1.81002 mV | ss_cold sample 10 | missed (extracted), pending |
-| pair_sigma | at most 8 mV | 12.66926 mV | tt pair=5, sigma of 10 samples | missed (extracted), pending |
-| trim_span_down | at least 24 mV | 38.5498 mV | ff_hot | met (extracted) |
-| trim_span_up | at least 24 mV | 34.8096 mV | ss_cold | met (extracted) |
-| decision_time | at most 3.5 ns | 2.86171 ns | ss_cold | met (extracted) |
-| read_noise | at most 0.8 mV rms | 0.906123 mV rms | ff_hot | missed (extracted), pending |
-| sar_bench | at most 0 failures | none | - | not built yet, pending |
-| sar_reset | at most 0 outputs | none | - | not built yet, pending |
-| sar_route | at most 0 violations | none | - | not built yet, pending |
-| sar_slack_slow | at least 0 ns | none | - | not built yet, pending |
-| sar_slack_fast | at least 0 ns | none | - | not built yet, pending |
-| tail_change (own row) | at most 1 % | 0.264777 % | tt | met (extracted) |
-| decision_memory (own row) | at most 0.2 mV | 0.6875 mV | ss_cold | missed (extracted), pending |
-| trim_half_step (own row) | at least 0.35, at most 0.65 LSB | 0.950617 LSB | ss_cold sample 1 | missed (extracted), pending |
-| trim_gap (own row) | at most 0.5 LSB | 2.28713 LSB | ss_cold sample 9 | missed (extracted), pending |
-| trim_carry_step (own row) | at least 0.5, at most 1.5 LSB | 3.28713 LSB | ss_cold sample 9 | missed (extracted), pending |
-| trim_margin (own row) | at least 0 mV | 75.981 mV | ss_cold sample 9 | met (extracted) |
-| trim_monotonic (own row) | at least 1 flag | 0 flag | tt sample 8 | missed (extracted), pending |
-| tail_saturation (own row) | at least 0 mV | 4.67208 mV | ss_cold | met (extracted) |
-| comparator_noise (stretch) | at most 0.45 mV rms | 0.853191 mV rms | ff_hot | missed (extracted), gates nothing |
-| offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.81002 mV | ss_cold sample 10 | missed (extracted), gates nothing |
-| core_decision_time | at most 3.5 ns | 2.38906 ns | ss_cold | met (extracted) |
+The macro's rows (signoff/huacol.toml) simulate the extracted comparator and trim array
+(capacitance only) with the schematics of the other blocks, which carry junction areas and
+estimated wire loads between blocks; "extracted core" in the table means that netlist. The
+drawn core's own configuration (signoff/comparator.toml) also checks DRC, LVS and extraction.
+model_agreement compares the real-number model, with its parameters from block simulations at
+the same corner in the same run, against the whole column on that netlist. The logic rows come
+from Icarus and the stock OpenROAD flow. The limits are the specification's, except the own
+rows. Rows that are not met stand in `signoff/pending` with their reason. The noise figures are
+.noise estimates of a clocked circuit, because ngspice has no periodic noise analysis.
 
-The extraction of this layout (read from a per-bench core run of the same drawing) adds about 23 fF to each of D1 and D2 in the
-comparator, 15 fF in the trim array and 5 fF to each output (see `doc/notes/layout.rst`), and about
-70 fF to each pair source, part of it the quads' wells. pair_sigma, met in earlier runs, is
-missed: over thirty samples the untrimmed offset's sigma is 9.30 mV (pairs bench at tt,
-extracted, a per-bench run of commit d3b4305, whose netlist this run shares), and the ten
-samples that met it before were a favourable draw (see `doc/notes/pair_sigma.rst`). The same latch PMOS mismatch, seen at the input through a
-first-stage gain that falls with temperature, sets the drift (`doc/notes/drift_drawn.rst`). The
-column bench reads the held level where the first ramp step compares it
-(`doc/notes/held_read.rst`). The noise figures are .noise estimates of a clocked circuit, because
-ngspice has no periodic noise analysis. The design notes in `doc/notes/` give the failures met on
-the way, and `doc/design_review.rst` the review findings and the run that covers each.
+`doc/datasheet.rst` is the user guide: pins, row timing, electrical characteristics, the main
+curves and the tester procedure. The design notes in `doc/notes/` give the failures met on the
+way, and `doc/design_review.rst` the review findings and the run that covers each.
 
 ## Running it
 
