@@ -69,6 +69,22 @@ crossings: rtl
 
 .PHONY: mismatch_codes dark_conversion decision_mismatch crossings
 
+# Column model records, from one model-bench run
+# MODEL_RUN names the run folder of a model-bench run (the folder that holds model_parameters.txt);
+# without it a model-bench run at tt is made first. The pair 5 sigma comes from PAIRS_RUN, a pairs
+# run folder, or from PAIR_SIGMA_MV.
+MODEL_RUN ?=
+PAIRS_RUN ?=
+PAIR_SIGMA_MV ?=
+MODEL_RECORDS_RUN := $(or $(MODEL_RUN),$(BUILD)/model_records/spec/model/tt)
+
+model_records: rtl
+	$(if $(MODEL_RUN),,signoff sim -j 1 signoff/huacol.toml model --corner tt --out $(BUILD)/model_records)
+	python3 benches/model_records.py --run $(MODEL_RECORDS_RUN) \
+		$(if $(PAIRS_RUN),--pairs-run $(PAIRS_RUN)) $(if $(PAIR_SIGMA_MV),--pair-sigma-mv $(PAIR_SIGMA_MV))
+
+.PHONY: model_records
+
 test:
 	python3 -m pytest -v tests
 
