@@ -186,6 +186,7 @@ def main():
         "offset_lsb": linearity["offset_lsb"], "gain_error_pct": linearity["gain_error_pct"],
         "noise_code_mean": float(np.mean(codes)), "noise_code_sigma": float(np.std(codes, ddof=1)),
         "noise_code_spread": max(codes) - min(codes),
+        "noise_code_min": min(codes), "noise_code_max": max(codes),
         "offset_after_trim_sigma_mv": float(np.std(residuals, ddof=1)),
         "offset_after_trim_abs_max_mv": float(np.max(np.abs(residuals))),
         "offset_after_trim_outside": outside,
@@ -228,7 +229,8 @@ Transfer
 
 Each of the 127 code transitions was bisected {BISECTIONS} times on the held differential, with
 the model's noise switched off. DNL and INL are read against the straight line through the first
-and last transitions.
+and last transitions. The model's ramp steps are exact and its trip does not move with the held
+level, so its transfer can differ from an ideal one only by an offset, which these figures check.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +252,8 @@ Noise at mid scale
 {NOISE_DRAWS} rows were converted at the column swing of the 50 % level ({swing_mv:.2f} mV), each with
 its own search, one held-node draw of {values['held_noise_mv']:.3f} mV rms and a draw of
 {values['noise_mv']:.3f} mV rms in every decision (seed {SEED}). The codes have a mean of
-{summary['noise_code_mean']:.3f}, a sigma of {summary['noise_code_sigma']:.3f} codes and a spread
-of {summary['noise_code_spread']} codes.
+{summary['noise_code_mean']:.3f} and a sigma of {summary['noise_code_sigma']:.3f} codes, and they
+range from {summary['noise_code_min']} to {summary['noise_code_max']}.
 
 .. list-table::
    :header-rows: 1

@@ -18,23 +18,23 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * macro pins, the end of a row from AZ opening to the first ramp edge
-* The times after SHR are shorter than in a row, and each column is read where the switches open,
-* so the gain does not depend on how far the column has settled. AZ opens 40 ns before SHR and
-* three dummy clocks follow SHS, as in a row.
+* The diffusion falls when TX would rise, and SHS opens 400 ns after SHR as in a row, because the
+* 5 uA sink slews the column down for much of that time. AZ opens 40 ns before SHR and three
+* dummy clocks follow SHS, as in a row.
 vaz az_source 0 pwl(0 {vdd} 39.95n {vdd} 40.05n 0)
 vshr shr_source 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0)
-vshs shs_source 0 pwl(0 {vdd} 249.95n {vdd} 250.05n 0)
+vshs shs_source 0 pwl(0 {vdd} 479.95n {vdd} 480.05n 0)
 raz az_source az 200
 rshr shr_source shr 200
 rshs shs_source shs 200
-vclk clk_source 0 pulse(0 {vdd} 259.95n 100p 100p 4.9n 10n 3)
+vclk clk_source 0 pulse(0 {vdd} 489.95n 100p 100p 4.9n 10n 3)
 rclk clk_source clk 100
 
 * one pixel, column line and macro a swing
 * The diffusion is driven, with the reset device and the transfer gate off, so the follower and
 * the row select drive the column as in a row. RAMPP and RAMPN hold VCM as before step 0.
 .subckt cds_column clk az shr shs vcm_source low high vdd33 vdd18 fd_step=0
-vfd xpixel.fd 0 pwl(0 {fd_reset} 100n {fd_reset} 110n {fd_reset - fd_step})
+vfd xpixel.fd 0 pwl(0 {fd_reset} 120n {fd_reset} 121n {fd_reset - fd_step})
 xpixel pd col_pixel vdd33 low vdd33 vdd33 0 pixel
 cpd pd 0 5f
 ccol_near col_pixel 0 0.5p
@@ -58,7 +58,7 @@ set num_threads=1
 option noinit
 save xswing1.col xswing2.col xswing3.col xswing1.xdut.inp xswing1.xdut.inn
 + xswing2.xdut.inp xswing2.xdut.inn xswing3.xdut.inp xswing3.xdut.inn
-tran 20p 290n 0 1n
+tran 20p 520n 0 1n
 
 * read the columns where SHR and SHS open and the held pairs before the first ramp edge
 * A failed measure keeps its old value, so every reading is preset out of range.
@@ -71,9 +71,9 @@ while index le 3
   let held_p = -1
   let held_n = -1
   meas tran column_reset find v(xswing{$copy}.col) at=79n
-  meas tran column_signal find v(xswing{$copy}.col) at=249n
-  meas tran held_p find v(xswing{$copy}.xdut.inp) at=289.8n
-  meas tran held_n find v(xswing{$copy}.xdut.inn) at=289.8n
+  meas tran column_signal find v(xswing{$copy}.col) at=479n
+  meas tran held_p find v(xswing{$copy}.xdut.inp) at=519.8n
+  meas tran held_n find v(xswing{$copy}.xdut.inn) at=519.8n
   if column_reset le 0 or column_signal le 0 or held_p le 0 or held_n le 0
     let failed = 1
   end
