@@ -19,11 +19,12 @@ vcol col_source 0 1.6
 rcol col_source col 1k
 ccol col 0 1p
 
-* test mode
-* AZ and TM set the held nodes to VCM and then float them, so they hold a zero input on their
-* own capacitors and take every decision's kickback as in the search and the ramp.
-vaz az_source 0 pwl(0 {vdd} 9.95n {vdd} 10.05n 0)
-vtm tm_source 0 pwl(0 {vdd} 19.95n {vdd} 20.05n 0)
+* test mode, held nodes at VCM
+* AZ and TM stay closed, so the held nodes sit at VCM behind their own switches, loaded as in the
+* macro, and no decision leaves charge on them for the next code. With the nodes floating, as in a
+* row, the trips read here moved by up to 2 mV with the order of the codes.
+vaz az_source 0 {vdd}
+vtm tm_source 0 {vdd}
 vshr shr_source 0 0
 vshs shs_source 0 0
 raz az_source az 200
@@ -32,6 +33,7 @@ rshr shr_source shr 200
 rshs shs_source shs 200
 
 * clock, two dummy cycles and a prior and a test for each of eight codes
+* The dummy cycles start from reset with RAMPP at VCM, as the search does.
 vclk clk_source 0 pulse(0 {vdd} 29.95n 100p 100p 4.9n 10n 18)
 rclk clk_source clk 100
 
@@ -132,26 +134,31 @@ end
 let level = (low + high)/2
 let trip = (0.9 - level)*1e3
 
-* time both polarities 1 mV beyond the trip
-* Slot 0 rises after a low prior at mid code. Slot 1 falls after a high prior, at its own trip
-* with SEARCH high.
+* time both polarities 1 mV beyond the trip at mid code
+* The rising edge follows a low prior and the falling edge a high one, each in its own run.
 let rise_level = level[0] - 1e-3
 let rise_prior = level[0] + lsb
-let fall_level = level[1] + 1e-3
-let fall_prior = level[1] - lsb
 alterparam level0 = $&rise_level
 alterparam prior0 = $&rise_prior
-alterparam level1 = $&fall_level
-alterparam prior1 = $&fall_prior
 reset
-tran 10p 90n 0 0.2n
+tran 10p 70n 0 0.2n
 let half = v(vdd18)[0]/2
 let rise_delay = -1
+meas tran rise_delay trig v(clk) val=$&half td=59n rise=1 targ v(dout) val=$&half td=59n rise=1
+set rise_delay = "$&rise_delay"
+destroy all
+let fall_level = level[0] + 1e-3
+let fall_prior = level[0] - lsb
+alterparam level0 = $&fall_level
+alterparam prior0 = $&fall_prior
+reset
+tran 10p 70n 0 0.2n
+let half = v(vdd18)[0]/2
 let fall_delay = -1
 let fall_before = -1
-meas tran rise_delay trig v(clk) val=$&half td=59n rise=1 targ v(dout) val=$&half td=59n rise=1
-meas tran fall_before find v(dout) at=79n
-meas tran fall_delay trig v(clk) val=$&half td=79n rise=1 targ v(dout) val=$&half td=79n fall=1
+meas tran fall_before find v(dout) at=59n
+meas tran fall_delay trig v(clk) val=$&half td=59n rise=1 targ v(dout) val=$&half td=59n fall=1
+let rise_delay = $rise_delay
 if rise_delay le 0 or fall_delay le 0 or fall_before lt half
   let valid = 0
   echo "trip: error, an edge 1 mV from the trip did not switch DOUT"
