@@ -135,13 +135,15 @@ let level = (low + high)/2
 let trip = (0.9 - level)*1e3
 
 * time both polarities 1 mV beyond the trip at mid code
-* The rising edge follows a low prior and the falling edge a high one, each in its own run.
+* The rising edge follows a low prior and the falling edge a high one, each in its own run. The
+* runs repeat the bisection's transient, because at ss_cold a shorter run with a smaller maximum
+* step put the trip more than 1 mV from the bisected one.
 let rise_level = level[0] - 1e-3
 let rise_prior = level[0] + lsb
 alterparam level0 = $&rise_level
 alterparam prior0 = $&rise_prior
 reset
-tran 10p 70n 0 0.2n
+tran 20p 210n 0 1n
 let half = v(vdd18)[0]/2
 let rise_delay = -1
 meas tran rise_delay trig v(clk) val=$&half td=59n rise=1 targ v(dout) val=$&half td=59n rise=1
@@ -152,7 +154,7 @@ let fall_prior = level[0] - lsb
 alterparam level0 = $&fall_level
 alterparam prior0 = $&fall_prior
 reset
-tran 10p 70n 0 0.2n
+tran 20p 210n 0 1n
 let half = v(vdd18)[0]/2
 let fall_delay = -1
 let fall_before = -1
