@@ -136,7 +136,30 @@ The CDS deck also stands as the bench `cds` of its own, which prints cds_gain an
 and INL, 1,000 noisy conversions at mid scale and the offset after trim over 1,000 offset draws,
 and writes `doc/notes/model_records.rst` and `build/model_records.csv`.
 
-MODEL_RESULTS
+The table gives the model bench's figures from one run at each corner at commit 214a370
+(`signoff sim signoff/huacol.toml model --corner CORNER -j 1`, extracted comparator and trim
+array, schematics elsewhere). At ss_cold the bench failed: the edge
+1 mV past the bisected trip at mid code did not switch DOUT within its cycle (the deck read
+62.6 ns), and the model refused a decision time longer than half a clock, so no code difference
+was printed there. Its transistor codes are given for reference.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cds_gain | 0.8282 | 0.8277 | 0.8272 |
+| pedestal_mv | -0.015 | 0.096 | -0.161 |
+| offset_mv | 1.318 | 0.791 | 1.318 |
+| step0_mv to step5_mv | 0.76, 2.17, 5.74, 9.43, 19.92, 40.25 | 3.16, 4.28, 5.92, 8.26, 18.93, 34.51 | 1.23, 2.58, 4.57, 9.14, 19.16, 38.85 |
+| half_step_mv | -0.586 | -1.641 | 0.586 |
+| decision_ns | 1.905 | failed (fall 2.69) | 1.719 |
+| noise_mv, held_noise_mv | 0.515, 0.251 | 0.309, 0.230 | 0.863, 0.276 |
+| model codes at 10, 50, 90 % | 15, 62, 113 | not run | 19, 63, 114 |
+| transistor codes at 10, 50, 90 % | 16, 62, 113 | 14, 61, 112 | 20, 64, 114 |
+| code_difference_max | 1 | none | 1 |
+| CPU time of the run | 24.8 min | 26.3 min | 24.1 min |
+
+A run takes about 25 CPU-minutes, against the 12 planned: its three column runs take 4.6 min each
+and the noise deck 7 min, both run as they stand, and its own decks 3.9 min (trip 3.2, CDS 0.5,
+swing 0.05). `HUACOL_MODEL_JOBS=3` runs three of its simulations at once.
 
 ## Running it
 
