@@ -21,7 +21,8 @@ LEVELS = [0.1, 0.5, 0.9]
 SOURCES = ["model/huacol_model.sv", "model/comparator_model.sv", "rtl/trim_search.sv"]
 SEARCH_IMAGE = ROOT / "build" / "rtl" / "trim_search.vvp"
 TRIP_FIGURES = ["offset_mv", "step0_mv", "step1_mv", "step2_mv", "step3_mv", "step4_mv", "step5_mv",
-                "half_step_mv", "decision_rise_ns", "decision_fall_ns", "decision_ns"]
+                "half_step_mv"]
+DECISION_FIGURES = ["decision_rise_ns", "decision_fall_ns", "decision_ns"]
 CDS_FIGURES = ["cds_gain", "pedestal_mv", "cds_residual_mv"]
 FD_RESET_LINE = ".param fd_reset={vdd33}"
 
@@ -91,6 +92,9 @@ class Bench:
     def trip(self):
         return model.log_figures(self.simulate("trip", "benches/model/trip.spice"), TRIP_FIGURES)
 
+    def decision(self):
+        return model.log_figures(self.simulate("decision", "benches/decision.spice"), DECISION_FIGURES)
+
     def noise(self):
         log = self.simulate("noise", "benches/noise.spice")
         folder = self.work / "noise"
@@ -154,13 +158,14 @@ def main():
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         columns = {level: pool.submit(bench.column, level) for level in LEVELS}
         trip = pool.submit(bench.trip)
+        decision = pool.submit(bench.decision)
         cds = pool.submit(bench.cds, fd_reset_mv)
         noise_terms = pool.submit(bench.noise)
         columns = {level: future.result() for level, future in columns.items()}
-        trip, cds, noise_terms = trip.result(), cds.result(), noise_terms.result()
+        trip, decision, cds, noise_terms = trip.result(), decision.result(), cds.result(), noise_terms.result()
 
     # Write the parameters into the run folder
-    values = {**cds, **trip, **noise_terms}
+    values = {**cds, **trip, **decision, **noise_terms}
     parameters = bench.work / "model_parameters.txt"
     model.write_parameters(parameters, values,
                            f"Huacol column model parameters, corner {bench.corner}, written by benches/model.py\n"
@@ -177,6 +182,8 @@ def main():
     report("fd_reset_mv", fd_reset_mv)
     for name in TRIP_FIGURES:
         report(name, trip[name])
+    for name in DECISION_FIGURES:
+        report(name, decision[name])
     for name in ("noise_mv", "held_noise_mv", "read_noise_mv"):
         report(name, noise_terms[name])
     for level in LEVELS:

@@ -1,4 +1,4 @@
-Huacol comparator trip against trim code, and decision time
+Huacol comparator trip against trim code
 
 .include $ROOT/spice/huacol.spice
 
@@ -134,38 +134,6 @@ end
 let level = (low + high)/2
 let trip = (0.9 - level)*1e3
 
-* time both polarities 1 mV beyond the trip at mid code
-* The rising edge follows a low prior and the falling edge a high one, each in its own run. The
-* runs repeat the bisection's transient, because at ss_cold a shorter run with a smaller maximum
-* step put the trip more than 1 mV from the bisected one.
-let rise_level = level[0] - 1e-3
-let rise_prior = level[0] + lsb
-alterparam level0 = $&rise_level
-alterparam prior0 = $&rise_prior
-reset
-tran 20p 210n 0 1n
-let half = v(vdd18)[0]/2
-let rise_delay = -1
-meas tran rise_delay trig v(clk) val=$&half td=59n rise=1 targ v(dout) val=$&half td=59n rise=1
-set rise_delay = "$&rise_delay"
-destroy all
-let fall_level = level[0] + 1e-3
-let fall_prior = level[0] - lsb
-alterparam level0 = $&fall_level
-alterparam prior0 = $&fall_prior
-reset
-tran 20p 210n 0 1n
-let half = v(vdd18)[0]/2
-let fall_delay = -1
-let fall_before = -1
-meas tran fall_before find v(dout) at=59n
-meas tran fall_delay trig v(clk) val=$&half td=59n rise=1 targ v(dout) val=$&half td=59n fall=1
-let rise_delay = $rise_delay
-if rise_delay le 0 or fall_delay le 0 or fall_before lt half
-  let valid = 0
-  echo "trip: error, an edge 1 mV from the trip did not switch DOUT"
-end
-
 * print the figures only from clean decisions
 if valid eq 0
   echo "trip: error, a decision was not clean, so no figure is printed"
@@ -179,9 +147,6 @@ let step2 = trip[4] - trip[0]
 let step3 = trip[5] - trip[0]
 let step4 = trip[6] - trip[0]
 let step5 = trip[0] - trip[7]
-let rise = rise_delay*1e9
-let fall = fall_delay*1e9
-let decision = (rise + fall + abs(rise - fall))/2
 echo "offset_mv = $&offset"
 echo "step0_mv = $&step0"
 echo "step1_mv = $&step1"
@@ -190,9 +155,6 @@ echo "step3_mv = $&step3"
 echo "step4_mv = $&step4"
 echo "step5_mv = $&step5"
 echo "half_step_mv = $&half_step"
-echo "decision_rise_ns = $&rise"
-echo "decision_fall_ns = $&fall"
-echo "decision_ns = $&decision"
 .endc
 
 .end
