@@ -67,7 +67,12 @@ decision_mismatch: rtl
 crossings: rtl
 	$(call record_run,crossings,benches/crossings.toml,column offset decision trim noise tail,$(call figure_list,$(CROSSING_FIGURES)))
 
-.PHONY: mismatch_codes dark_conversion decision_mismatch crossings
+OVERDRIVE_FIGURES := $(foreach point,0 1 2 3 4 5 6,core.overdrive_$(point)_mv core.decision_$(point)_ns)
+
+decision_overdrive: layout
+	$(call record_run,decision_overdrive,signoff/comparator.toml --at od_points=7 --at od_first=-2,core,$(call figure_list,$(OVERDRIVE_FIGURES)))
+
+.PHONY: mismatch_codes dark_conversion decision_mismatch crossings decision_overdrive
 
 # Trim search benches and its flow, run into build/logic and build/flow
 sar_bench sar_reset:

@@ -34,6 +34,11 @@ The decision bench is run on mismatch samples at ss_cold, where the decision is 
 device draws its mismatch, among them the bias diode that sets the tail current, so the spread
 of the decision time between samples shows how much of the 3.5 ns budget mismatch takes. The
 tail margin and the trip memory that the bench prints are listed beside it.""",
+    "decision_overdrive": """\
+The core bench of the drawn comparator, with its trim array at mid code, its bias mirror and its
+SR latch, finds the trip and then times the first comparator output from the rising clock edge
+at overdrives from 0.1 to 100 mV beyond it, each way, at every corner. Each figure is the slower
+polarity at one overdrive. The row core_decision_time judges 1 mV alone.""",
     "crossings": """\
 Each block's shortest bench is run once, without mismatch, at corners that cross the locked
 ones. The locked corners pair slow devices with the low supplies and fast devices with the high

@@ -250,20 +250,29 @@ def plot_trim(folder, out):
 
 
 def plot_decision(decision, out):
-    if not decision.is_file():
-        raise DatasheetError(f"{decision} is missing")
-    rows = list(csv.DictReader(decision.open()))
+    """Decision time against overdrive, from the decision_overdrive record's run folders."""
+    found = [(where, figures) for bench, where, seed, figures in record.runs(decision) if bench == "core"]
     figure, axis = plt.subplots(figsize=(6, 2.8))
+    rows = []
     for corner in CORNERS:
-        points = sorted((float(row["overdrive_mv"]), float(row["decision_ns"])) for row in rows if row["corner"] == corner)
-        if not points:
-            raise DatasheetError(f"{decision} has no points at {corner}")
+        figures = [figures for where, figures in found if corner_of(where) == corner]
+        if len(figures) != 1:
+            raise DatasheetError(f"{decision} holds {len(figures)} core runs at {corner}, not one")
+        points = []
+        for point in range(7):
+            try:
+                points.append((figures[0][f"overdrive_{point}_mv"], figures[0][f"decision_{point}_ns"]))
+            except KeyError:
+                raise DatasheetError(f"the core run at {corner} lacks point {point}") from None
         axis.semilogx(*zip(*points), "o-", label=corner, markersize=3)
+        rows.append([corner] + [f"{delay:.3g}" for _, delay in points])
     axis.axhline(3.5, color="r", linewidth=0.8)
     axis.set_xlabel("overdrive (mV)")
     axis.set_ylabel("decision time (ns)")
     axis.legend(fontsize=8)
     save(figure, "decision.png", out)
+    header = ["Corner"] + [f"{overdrive:.3g} mV" for overdrive, _ in points]
+    return record.table(header, rows)
 
 
 NOISE_TERMS = ["follower_mv", "az_ktc_mv", "hold_ktc_mv", "ramp_ktc_mv", "comparator_integration_mv",
@@ -323,7 +332,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("signoff", type=Path, help="folder of one signoff run, holding huacol/ and comparator/")
     parser.add_argument("records", type=Path, help="folder of the model records (transfer.csv, summary.csv)")
-    parser.add_argument("decision", type=Path, help="CSV of decision time against overdrive")
+    parser.add_argument("decision", type=Path, help="out folder of the decision_overdrive record")
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
     options = parser.parse_args()
 
@@ -342,12 +351,11 @@ def main():
             "model_text": model_text(options.records),
             "trim_table": plot_trim(macro, plots),
             "noise_table": plot_noise(macro, plots),
-            "decision_text": "",
+            "decision_text": plot_decision(options.decision, plots),
         }
         plot_timing(plots)
         plot_transfer(options.records, plots)
         plot_offset(macro, plots)
-        plot_decision(options.decision, plots)
         template = (ROOT / "doc" / "datasheet_template.rst").read_text()
         text = fill(template, fields)
     except DatasheetError as error:
