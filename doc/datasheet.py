@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import importlib.util
 import re
 import sys
@@ -179,25 +180,60 @@ def plot_timing(out):
     save(figure, "timing.png", out)
 
 
-def plot_transfer(records, out):
-    path = records / "transfer.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    rows = list(csv.DictReader(path.open()))
+def read_records(records):
+    """The model records' rows, by record kind."""
+    if not records.is_file():
+        raise DatasheetError(f"{records} is missing")
+    kinds = {}
+    with records.open() as handle:
+        for row in csv.DictReader(handle):
+            kinds.setdefault(row.get("record"), []).append(row)
+    for kind in ("transition", "noise", "offset"):
+        if not kinds.get(kind):
+            raise DatasheetError(f"{records} holds no {kind} rows")
+    return kinds
+
+
+def plot_transfer(kinds, out):
+    # The first transition has no DNL, since no code width ends there
     try:
+        rows = kinds["transition"]
         codes = [int(row["code"]) for row in rows]
-        dnl = [float(row["dnl_lsb"]) for row in rows]
         inl = [float(row["inl_lsb"]) for row in rows]
+        widths = [(int(row["code"]), float(row["dnl_lsb"])) for row in rows if row["dnl_lsb"] != ""]
+        dnl = [value for _, value in widths]
     except (KeyError, ValueError):
-        raise DatasheetError(f"{path} lacks code, dnl_lsb or inl_lsb") from None
+        raise DatasheetError("the transition rows lack code, dnl_lsb or inl_lsb") from None
+    if len(widths) < len(rows) - 1:
+        raise DatasheetError("more than one transition row has no DNL")
     figure, axis = plt.subplots(figsize=(6, 2.8))
-    axis.plot(codes, dnl, label="DNL", linewidth=1)
+    axis.plot([code for code, _ in widths], dnl, label="DNL", linewidth=1)
     axis.plot(codes, inl, label="INL", linewidth=1)
     axis.set_xlabel("code")
     axis.set_ylabel("LSB")
     axis.legend(fontsize=8)
     axis.set_title("Nonlinearity, model at tt", fontsize=9)
     save(figure, "transfer.png", out)
+    return max(abs(value) for value in dnl), max(abs(value) for value in inl)
+
+
+def model_text(kinds, out):
+    worst_dnl, worst_inl = plot_transfer(kinds, out)
+    try:
+        codes = [int(row["code"]) for row in kinds["noise"]]
+        residuals = [float(row["offset_after_trim_mv"]) for row in kinds["offset"]]
+    except (KeyError, ValueError):
+        raise DatasheetError("the noise or offset rows are not numbers") from None
+    mean = sum(codes) / len(codes)
+    sigma = math.sqrt(sum((code - mean) ** 2 for code in codes) / (len(codes) - 1))
+    outside = sum(abs(value) > 1.0 for value in residuals)
+    rows = [["Largest DNL over 127 transitions", f"{worst_dnl:.3g} LSB"],
+            ["Largest INL", f"{worst_inl:.3g} LSB"],
+            [f"Codes of {len(codes)} noisy conversions at mid scale", f"mean {mean:.2f}, sigma {sigma:.3f}, "
+             f"{min(codes)} to {max(codes)}"],
+            [f"Offset after trim over {len(residuals)} offset draws",
+             f"worst {max(abs(value) for value in residuals):.3g} mV, {outside} beyond 1 mV"]]
+    return record.table(["Model record", "Figure"], rows)
 
 
 def plot_offset(folder, out):
@@ -301,15 +337,6 @@ def plot_noise(folder, out):
     return record.table(header, rows)
 
 
-def model_text(records):
-    path = records / "summary.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    summary = {row["figure"]: row["value"] for row in csv.DictReader(path.open())}
-    rows = [[name.replace("_", " "), value] for name, value in summary.items()]
-    return record.table(["Model figure", "Value"], rows)
-
-
 def fill(template, fields):
     def replace(match):
         name = match.group(1)
@@ -331,9 +358,10 @@ def readme_table(rows, run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("signoff", type=Path, help="folder of one signoff run, holding huacol/ and comparator/")
-    parser.add_argument("records", type=Path, help="folder of the model records (transfer.csv, summary.csv)")
+    parser.add_argument("records", type=Path, help="CSV of the model records (make model_records)")
     parser.add_argument("decision", type=Path, help="out folder of the decision_overdrive record")
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
+    parser.add_argument("--records-run", required=True, help="the runs of the records, in words")
     options = parser.parse_args()
 
     pending = pending_keys()
@@ -347,14 +375,14 @@ def main():
         header = ["Row", "Limit", "Worst", "Where", "From", "Status"]
         fields = {
             "run": options.run,
+            "records_run": options.records_run,
             "electrical_table": record.table(header, rst_rows + core_rst),
-            "model_text": model_text(options.records),
+            "model_text": model_text(read_records(options.records), plots),
             "trim_table": plot_trim(macro, plots),
             "noise_table": plot_noise(macro, plots),
             "decision_text": plot_decision(options.decision, plots),
         }
         plot_timing(plots)
-        plot_transfer(options.records, plots)
         plot_offset(macro, plots)
         template = (ROOT / "doc" / "datasheet_template.rst").read_text()
         text = fill(template, fields)

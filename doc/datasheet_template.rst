@@ -26,9 +26,11 @@ else runs on VDD18. The macro works from -20 to 85 C.
                   |                               |    |
                 IBIAS ----------- TBIAS ----------+  [trim] <-- TRIM[5:0], SEARCH
 
-Every figure in this datasheet comes from {{run}}. Each table says whether a figure comes from
-the extracted layout of the comparator and trim array (the other blocks are schematics with
-estimated wire loads), from the schematic alone, or from the real-number model.
+The electrical characteristics, the trim steps, the offsets and the noise terms come from
+{{run}}. The transfer and the decision time against overdrive come from records made outside CI:
+{{records_run}}. Each table says whether a figure comes from the extracted layout of the
+comparator and trim array (the other blocks are schematics with estimated wire loads), or from
+the real-number model.
 
 Pins
 ----
@@ -177,9 +179,14 @@ step, so the code that it keeps leaves at most half a step.
 Decision time
 -------------
 
-.. image:: plots/decision.png
+The comparator decides faster the further the input lies from its trip. The table gives the time
+from the rising clock edge to the first comparator output crossing half the supply, the slower
+of both polarities, with the trim at mid code (core bench of the drawn comparator). The SR latch
+adds its own delay to DOUT, which the row decision_time includes.
 
 {{decision_text}}
+
+.. image:: plots/decision.png
 
 Read noise
 ----------
