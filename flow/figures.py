@@ -19,6 +19,10 @@ def route_violations(text):
 
 def worst_slack(text):
     """Worst of the setup and the hold slack printed by slack.tcl, in ns."""
+    # A misnamed port or a missing view only warns in OpenSTA, and leaves its paths untimed
+    warnings = re.findall(r"^\[(?:WARNING STA|ERROR)[^\]]*\].*$", text, re.MULTILINE)
+    if warnings:
+        raise ValueError(f"the timing run warned: {warnings[0]}")
     slacks = dict()
     for check, value in SLACK.findall(text):
         if check in slacks:

@@ -43,6 +43,7 @@ module huacol_model;
         integer number;
         string line;
         logic [8*32-1:0] key;
+        logic [8*32-1:0] rest;
         real value;
         logic [PARAMETER_COUNT-1:0] seen;
         int index;
@@ -56,7 +57,8 @@ module huacol_model;
             number++;
             if (line.len() == 0 || line == "\n" || line.substr(0, 0) == "#")
                 continue;
-            count = $sscanf(line, "%s = %f", key, value);
+            // A third field means the value did not end the line, as in "0.8 V/mV" or "25.6.3x"
+            count = $sscanf(line, "%s = %f %s", key, value, rest);
             if (count != 2)
                 $fatal(1, "model: %s:%0d is not a key = value line: %s", path, number, line);
             index = -1;

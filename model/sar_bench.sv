@@ -108,6 +108,15 @@ module sar_bench;
         return best;
     endfunction
 
+    // Code that the sign-only search must keep, with the half step lowering every trip it tests
+    function automatic int rounding_code();
+        int code = 0;
+        for (int k = 5; k >= 0; k--)
+            if (trip_mv(code | (1 << k)) - half_step_mv < 0.0)
+                code |= 1 << k;
+        return code;
+    endfunction
+
     // Check one finished search
     // Where the steps of a carry overlap, the codes on either side swap their order of trip,
     // so "next to the nearest code" is taken in the order of trip, which is code order elsewhere.
@@ -135,6 +144,9 @@ module sar_bench;
             fail($sformatf("search %0d, offset %.2f mV, ended on %0d (trip %.2f mV), nearest %0d (trip %.2f mV)",
                            index, offset_mv, trim, trip_mv(trim), best, trip_mv(best)));
         end
+        if (!$isunknown(trim) && trim != rounding_code())
+            fail($sformatf("search %0d, offset %.2f mV, ended on %0d where the rounding search keeps %0d",
+                           index, offset_mv, trim, rounding_code()));
     endtask
 
     // Clock and sequencer

@@ -89,3 +89,9 @@ def test_slack_missing_garbled_or_unconstrained_fails(text):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(OSError):
         figures.main(tmp_path)
+
+
+def test_slack_log_with_a_timing_warning_fails():
+    text = ("[WARNING STA-0366] port 'd_out' not found.\n" + (CASES / "slack_slow_excerpt.log").read_text())
+    with pytest.raises(ValueError):
+        figures.worst_slack(text)

@@ -27,17 +27,32 @@ def convert(image, *arguments, parameters=PARAMETERS):
     return done
 
 
-def test_noiseless_row_gives_the_known_code(image):
-    # 0.8 x 300 mV + 1.5 mV holds 241.5 mV. The search settles on code 25, whose trip of
-    # 6 + 0.8 x (25 - 32) = 0.4 mV sits one half step above zero, and step 62 is the first at
-    # (62 + 1/2) x 500 / 128 = 244.1 mV above 241.9 mV.
-    done = convert(image, "+swing_mv=300", "+seed=1", "+noiseless")
+@pytest.mark.parametrize("offset_mv, residual_mv", [(5.4, -0.2), (5.8, 0.2)])
+def test_noiseless_row_gives_the_known_code(image, tmp_path, offset_mv, residual_mv):
+    # 0.8 x 300 mV + 1.5 mV holds 241.5 mV, and step 62 is the first at (62 + 1/2) x 500 / 128 =
+    # 244.1 mV beyond it. Code 25 has a trip of offset + 0.8 x (25 - 32) = -0.2 or +0.2 mV, and
+    # the search rounds onto it from either side: without the half step it would keep 24 at an
+    # offset of 5.8 mV, and with the half step doubled 26 at 5.4 mV.
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text(PARAMETERS.read_text().replace("offset_mv = 6.0\n", f"offset_mv = {offset_mv}\n"))
+    done = convert(image, "+swing_mv=300", "+seed=1", "+noiseless", parameters=parameters)
     assert done.returncode == 0, done.stdout + done.stderr
     [row] = model.model_rows(done.stdout)
     assert row["code"] == 62
     assert row["trim_code"] == 25
     assert row["held_mv"] == pytest.approx(241.5)
-    assert row["offset_after_trim_mv"] == pytest.approx(0.4)
+    assert row["offset_after_trim_mv"] == pytest.approx(residual_mv)
+
+
+@pytest.mark.parametrize("line", ["step5_mv = 25.6.3x", "cds_gain = 0.8 V/mV"])
+def test_garbled_parameter_stops_the_model(image, tmp_path, line):
+    name = line.split()[0]
+    text = "".join(line + "\n" if entry.startswith(name + " ") else entry + "\n"
+                   for entry in PARAMETERS.read_text().splitlines())
+    broken = tmp_path / "parameters.txt"
+    broken.write_text(text)
+    done = convert(image, "+swing_mv=300", "+seed=1", parameters=broken)
+    assert done.returncode != 0
 
 
 def test_noise_draws_follow_the_seed(image):
