@@ -634,3 +634,84 @@ hold and the trim array, and stay open with their rows on the pending list.
      - Open: twin nets routed alike against every clock, and a layout script that refuses a quad
        whose devices' centroids differ, in the redraw.
      - The layout note's coupling table and the planted layout fault, when redrawn.
+
+Review of the model, the trim-search benches and the flow
+---------------------------------------------------------
+
+A reviewer who had no part in them read the column model, the model bench and its decks, the
+trim-search bench and reset test, the flow script and constraints, the planted faults and their
+tests at commit 4350d00, ran the cds bench at tt, the flow's timing on the routed design, and
+Icarus runs of the model and the bench with altered copies of the comparator model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim-search bench accepted any search that ended within one code of the nearest, so a
+       comparator whose half step was doubled, removed or of the wrong sign passed at the bench's
+       own seed (0, 1 and 11 failures in 400 searches).
+     - medium
+     - The bench also requires the code that a sign-only search with the half step keeps. The
+       doubled, removed and flipped half steps now give 134, 143 and 285 failures.
+     - Row sar_bench; a test that runs the bench on a copy with the half step flipped.
+   * - R2
+     - A port misnamed in the constraints only warns in OpenSTA, so its paths went untimed and the
+       slack still passed (2.196 ns in place of 0.071 ns at the slow corner).
+     - medium
+     - The slack script stops unless every port exists and times a path, and the figures fail on
+       any STA warning or error in the timing log.
+     - Rows sar_slack_slow and sar_slack_fast; a test with a warning in the slack log.
+   * - R3
+     - The model's known-code test sat on a tie (trip of code 25 less the half step at
+       -1.4e-15 mV), and a doubled half step passed every model test.
+     - medium
+     - Two known rows with the trip 0.2 mV either side of zero, which a doubled or removed half
+       step moves to another code.
+     - The model's Icarus tests.
+   * - R4
+     - The DNL and INL code has no test with a gain error, so a gain error of the wrong sign or
+       size passes its tests.
+     - low
+     - Open: a staircase 2 % wide must give +2 %.
+     - None yet.
+   * - R5
+     - The model read "25.6.3x" and "0.8 V/mV" as numbers.
+     - low
+     - The model refuses a line whose value does not end it.
+     - The model's Icarus tests.
+   * - R6
+     - The model records give the sigma of the offset after trim without its mean (-1.41 mV),
+       which hides the bias from the trip deck's half step of the wrong sign.
+     - low
+     - Open: print the mean and rms beside the sigma.
+     - None yet.
+   * - R7
+     - The model records name the commit of the tree that ran them, not of the model-bench run
+       whose parameters they use.
+     - low
+     - Open: the parameter file to carry the revision of its run.
+     - None yet.
+   * - R8
+     - The pending list called the model and the circuit fault unbuilt, and the README named the
+       trip deck as the source of the decision time, which now comes from the decision deck.
+     - low
+     - Corrected.
+     - Reading.
+   * - R9
+     - The swing deck types in the column bench's photodiode, photocurrent and row timing, so a
+       change to the column bench alone would blame the model for a disagreement.
+     - low
+     - Open: one included fragment for both decks.
+     - Row model_agreement.
+   * - R10
+     - The model's search runs on an exactly zero held input, while the row's search sees the
+       kT/C of AZ and the hold capacitors, which a fresh sample then replaces.
+     - low
+     - Open: draw that noise onto the held input for the search.
+     - The model records' noise histogram.
