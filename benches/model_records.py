@@ -190,7 +190,9 @@ def main():
         "noise_code_mean": float(np.mean(codes)), "noise_code_sigma": float(np.std(codes, ddof=1)),
         "noise_code_spread": max(codes) - min(codes),
         "noise_code_min": min(codes), "noise_code_max": max(codes),
+        "offset_after_trim_mean_mv": float(np.mean(residuals)),
         "offset_after_trim_sigma_mv": float(np.std(residuals, ddof=1)),
+        "offset_after_trim_rms_mv": float(np.sqrt(np.mean(residuals ** 2))),
         "offset_after_trim_abs_max_mv": float(np.max(np.abs(residuals))),
         "offset_after_trim_outside": outside,
     }
@@ -272,7 +274,9 @@ The mid-code offset was drawn {OFFSET_DRAWS} times around the bench's {values['o
 sigma of {sigma_mv:.3f} mV, taken from {sigma_source}. The trim steps and half step stay at the
 bench's values, so the draws show how the search rounds, not how mismatch moves the steps. Each
 draw ran the search without noise, as the offset bench's transients do. The offset after trim has
-a sigma of {summary['offset_after_trim_sigma_mv']:.3f} mV and reaches
+a mean of {summary['offset_after_trim_mean_mv']:.3f} mV, a sigma of
+{summary['offset_after_trim_sigma_mv']:.3f} mV about it and an rms of
+{summary['offset_after_trim_rms_mv']:.3f} mV, and it reaches
 {summary['offset_after_trim_abs_max_mv']:.3f} mV, and {summary['offset_after_trim_outside']} of the
 draws lie beyond the specification's 1 mV.
 """

@@ -113,16 +113,28 @@ def test_deck_without_the_search_image_fails():
         model.make_deck("Title\n.include $ROOT/x\n", "/project", "h", "n", search_image=True)
 
 
-def staircase(offset_lsb, wide_code=None, extra_lsb=0.0):
+def staircase(offset_lsb, wide_code=None, extra_lsb=0.0, scale=1.0, below=1e-4, above=1e-4):
     """Sweep points around each transition of a staircase, one code optionally wider."""
     points = []
     edge = (0.5 + offset_lsb) * LSB
     for code in range(1, model.RAMP_STEPS):
         if wide_code is not None and code == wide_code + 1:
-            edge += extra_lsb * LSB
-        points += [(edge - 1e-4, code - 1), (edge + 1e-4, code)]
-        edge += LSB
+            edge += extra_lsb * LSB * scale
+        points += [(edge - below, code - 1), (edge + above, code)]
+        edge += LSB * scale
     return points
+
+
+@pytest.mark.parametrize("scale, error_pct", [(1.02, 2.0), (0.97, -3.0)])
+def test_gain_error_has_its_sign_and_size(scale, error_pct):
+    result = model.linearity(model.transitions(staircase(0.0, scale=scale)))
+    assert result["gain_error_pct"] == pytest.approx(error_pct, abs=1e-3)
+    assert max(abs(value) for value in result["dnl"].values()) < 1e-6
+
+
+def test_transition_is_the_middle_of_an_uneven_bracket():
+    edges = model.transitions(staircase(0.0, below=0.3, above=0.1))
+    assert edges[1] == pytest.approx(0.5 * LSB - 0.1, abs=1e-9)
 
 
 def test_ideal_staircase_has_no_dnl_or_inl():
