@@ -53,67 +53,11 @@ rows. Rows that are not met stand in `signoff/pending` with their reason. The no
 curves and the tester procedure. The design notes in `doc/notes/` give the failures met on the
 way, and `doc/design_review.rst` the review findings and the run that covers each.
 
-## Column model
-
-The real-number model (`model/huacol_model.sv`) converts one row as the transistors do. It holds
-the differential INN - INP at the CDS gain times the column swing plus the sampling pedestal, with
-one Gaussian draw of the held-node noise a conversion. The comparator (`model/comparator_model.sv`)
-decides on the ramp differential less the held differential against a trip that moves with each
-trim bit and with SEARCH, with a Gaussian draw of its own noise in every decision, and holds each
-decision as the SR latch does. The trim search of `rtl/trim_search.sv` runs on it in test mode
-with a zero held input, and then the 128 ramp steps give the code. The model reads its parameters
-from a file of `key = value` lines, and the swing and the noise seed as plusargs:
-
-    vvp -n huacol_model.vvp +parameters=model_parameters.txt +swing_mv=292.6 +seed=1 [+noiseless] [+rows=N]
-
-The model bench (`benches/model.py`) simulates the blocks at the corner of its run, writes
-`model_parameters.txt` into its run folder, converts 10, 50 and 90 % of full scale in the model
-and on the transistors (`benches/column.spice`), and prints every parameter, both codes at each
-level and code_difference_max. The model converts without noise there, because the transistor
-transients carry none.
-
-| Parameters | Deck | How they are read |
-|---|---|---|
-| cds_gain, pedestal_mv | `benches/model/cds.spice` | Held differential against column swing at three swings, fitted by a line, with a driven diffusion, the pixel's follower and the whole macro, row timing from AZ opening to the first ramp edge |
-| column swing at each level | `benches/model/swing.spice` | Pixel, sink and CDS plates with the row timing of the column bench |
-| offset_mv, step0_mv to step5_mv, half_step_mv, decision_ns | `benches/model/trip.spice` | Trip at codes 32, 32 with SEARCH, 33, 34, 36, 40, 48 and 0, bisected after a prior one ramp step above, held nodes at VCM (note "Trip of a code and its history"); decision time 1 mV past the trip at mid code |
-| noise_mv, held_noise_mv | `benches/noise.spice` | The read-noise terms of measure/noise.py: comparator and ramp kT/C in every decision, follower, AZ and hold kT/C once a conversion |
-
-The CDS deck also stands as the bench `cds` of its own, which prints cds_gain and pedestal_mv.
-`make model_records` runs the model alone from one model-bench run for the transfer with its DNL
-and INL, 1,000 noisy conversions at mid scale and the offset after trim over 1,000 offset draws,
-and writes `doc/notes/model_records.rst` and `build/model_records.csv`.
-
-The table gives the model bench's figures from one run at each corner at commit 214a370
-(`signoff sim signoff/huacol.toml model --corner CORNER -j 1`, extracted comparator and trim
-array, schematics elsewhere). At ss_cold the bench failed: the edge
-1 mV past the bisected trip at mid code did not switch DOUT within its cycle (the deck read
-62.6 ns), and the model refused a decision time longer than half a clock, so no code difference
-was printed there. Its transistor codes are given for reference.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| cds_gain | 0.8282 | 0.8277 | 0.8272 |
-| pedestal_mv | -0.015 | 0.096 | -0.161 |
-| offset_mv | 1.318 | 0.791 | 1.318 |
-| step0_mv to step5_mv | 0.76, 2.17, 5.74, 9.43, 19.92, 40.25 | 3.16, 4.28, 5.92, 8.26, 18.93, 34.51 | 1.23, 2.58, 4.57, 9.14, 19.16, 38.85 |
-| half_step_mv | -0.586 | -1.641 | 0.586 |
-| decision_ns | 1.905 | failed (fall 2.69) | 1.719 |
-| noise_mv, held_noise_mv | 0.515, 0.251 | 0.309, 0.230 | 0.863, 0.276 |
-| model codes at 10, 50, 90 % | 15, 62, 113 | not run | 19, 63, 114 |
-| transistor codes at 10, 50, 90 % | 16, 62, 113 | 14, 61, 112 | 20, 64, 114 |
-| code_difference_max | 1 | none | 1 |
-| CPU time of the run | 24.8 min | 26.3 min | 24.1 min |
-
-A run takes about 25 CPU-minutes, against the 12 planned: its three column runs take 4.6 min each
-and the noise deck 7 min, both run as they stand, and its own decks 3.9 min (trip 3.2, CDS 0.5,
-swing 0.05). `HUACOL_MODEL_JOBS=3` runs three of its simulations at once.
-
 ## Running it
 
 You need the tools that `.ci/run` checks for (ngspice 45, Icarus Verilog, Magic, Netgen, KLayout
-with its Python module, the sky130A PDK under `PDK_ROOT`) and `signoff`, the project's sign-off
-tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+with its Python module, OpenROAD with Yosys and the OpenROAD flow scripts under `FLOW_HOME`, the
+sky130A PDK under `PDK_ROOT`) and `signoff`, the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failure is on the pending list.
 
 Convert one mid-scale pixel level at typical and print its code:
@@ -131,8 +75,11 @@ Run the tests:
 `make` builds the trim search and draws the comparator and trim array into `build/layout/`
 (`make plot` redraws `doc/layout.png`). Records too long for CI are make targets that write
 their figures, failures too, into a note in `doc/notes/`: `make mismatch_codes`, `make
-dark_conversion`, `make decision_mismatch` and `make crossings` (`CORNERS`, `SAMPLES` and `JOBS`
-narrow or widen a run).
+dark_conversion`, `make decision_mismatch`, `make decision_overdrive` and `make crossings`
+(`CORNERS`, `SAMPLES` and `JOBS` narrow or widen a run), and `make model_records` for the model.
+`make sar_bench`, `make sar_reset` and `make flow` run the trim search's own bench, its reset test
+and the OpenROAD flow. `doc/datasheet.py` writes the datasheet, its plots and the results table
+above from one signoff run and the records.
 
 `.ci/run` installs what it uses, builds the trim search and the layout, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole run took
@@ -142,6 +89,15 @@ that time. The extracted core made every bench slower, and the trim bench takes 
 time, because its own rows run it on ten mismatch seeds at every corner (33 runs of about five
 minutes each under full load).
 
+## Column model
+
+A real-number SystemVerilog model of the column (`model/huacol_model.sv`, with the comparator in
+`model/comparator_model.sv` and the trim search of `rtl/trim_search.sv`) takes its parameters from
+block simulations that the model bench (`benches/model.py`) makes at each corner, and is compared
+with the transistors on the codes at 10, 50 and 90 % of full scale (row model_agreement). The note
+`doc/notes/column_model.rst` describes its equations, decks and parameters. `make model_records`
+runs the long records on the model alone.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -150,7 +106,9 @@ minutes each under full load).
 | benches/ | ngspice decks, the command benches' scripts and the configurations of the make targets |
 | layout/ | The klayout.db script that draws the comparator and trim array, and its plot |
 | rtl/ | The trim search in SystemVerilog |
+| model/ | The real-number model of the column and comparator, the trim search's bench and reset test |
+| flow/ | The OpenROAD flow script, its configuration and constraints for the trim search |
 | measure/ | Measurement code used by the benches |
 | signoff/ | huacol.toml (the macro), comparator.toml (the drawn core), the locked limits, and the pending list |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review, design notes and the layout plot |
+| doc/ | Datasheet with its template, generator and plots, design review, design notes and the layout plot |
