@@ -148,12 +148,13 @@ def save(figure, name, out):
     path = out / name
     figure.savefig(path, dpi=90)
     plt.close(figure)
-    print(f"datasheet: wrote {path.relative_to(ROOT)}", flush=True)
+    print(f"datasheet: wrote {path}", flush=True)
 
 
 def plot_timing(out):
     """Row timing, drawn from the timing table."""
     edges = {
+        "RS": [(0, 1)],
         "RST_N": [(0, 0), (40, 1)],
         "SHR": [(0, 1), (84, 0)],
         "SHS": [(0, 1), (124, 0)],
@@ -161,7 +162,7 @@ def plot_timing(out):
         "TX": [(0, 0), (88, 1), (96, 0)],
         "CLK": [(0, 0), (125, None), (256, 0)],
     }
-    figure, axis = plt.subplots(figsize=(7, 2.6))
+    figure, axis = plt.subplots(figsize=(7, 3.2))
     for index, (name, points) in enumerate(edges.items()):
         base = -1.5 * index
         for (start, level), (stop, _) in zip(points, points[1:] + [(256, None)]):
@@ -172,9 +173,15 @@ def plot_timing(out):
         for (time, level), (previous, _) in zip(points[1:], points[:-1]):
             axis.plot([time, time], [base, base + 1], color="k", linewidth=1)
         axis.text(-4, base + 0.3, name, ha="right", fontsize=8)
+    base = -1.5 * len(edges)
+    axis.plot([0, 128], [base + 1] * 2, color="k", linewidth=1)
+    axis.step([128 + step for step in range(129)], [base + 1 - step / 128 for step in range(129)],
+              where="post", color="k", linewidth=1)
+    axis.text(-4, base + 0.3, "RAMPP", ha="right", fontsize=8)
     axis.axvspan(128, 256, color="0.9", zorder=0)
-    axis.text(190, 1.3, "ramp, 128 steps", ha="center", fontsize=8)
+    axis.text(192, 1.3, "ramp, 128 steps", ha="center", fontsize=8)
     axis.set_xlim(-30, 258)
+    axis.set_ylim(base - 0.5, 2.2)
     axis.set_yticks([])
     axis.set_xlabel("clock cycle (10 ns)")
     save(figure, "timing.png", out)
