@@ -678,8 +678,9 @@ Icarus runs of the model and the bench with altered copies of the comparator mod
      - The DNL and INL code has no test with a gain error, so a gain error of the wrong sign or
        size passes its tests.
      - low
-     - Open: a staircase 2 % wide must give +2 %.
-     - None yet.
+     - Tests with staircases 2 % wider and 3 % narrower, and a transition taken from the middle of
+       an uneven bracket.
+     - The model measurement tests.
    * - R5
      - The model read "25.6.3x" and "0.8 V/mV" as numbers.
      - low
@@ -689,8 +690,8 @@ Icarus runs of the model and the bench with altered copies of the comparator mod
      - The model records give the sigma of the offset after trim without its mean (-1.41 mV),
        which hides the bias from the trip deck's half step of the wrong sign.
      - low
-     - Open: print the mean and rms beside the sigma.
-     - None yet.
+     - The records print the mean and rms beside the sigma.
+     - make model_records.
    * - R7
      - The model records name the commit of the tree that ran them, not of the model-bench run
        whose parameters they use.
