@@ -3,7 +3,7 @@
 import math
 import re
 
-from measure.waves import MeasureError
+from measure.waves import MeasureError, log_figure
 
 PARAMETERS = ["cds_gain", "pedestal_mv", "held_noise_mv", "offset_mv",
               "step0_mv", "step1_mv", "step2_mv", "step3_mv", "step4_mv", "step5_mv",
@@ -16,20 +16,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 SEARCH_IMAGE = "$ROOT/build/rtl/trim_search.vvp"
 LOCAL_IMAGE = "./trim_search.vvp"
-
-
-def log_figure(log, name):
-    """The one value that an ngspice log echoes as 'name = number'."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-    if len(found) != 1:
-        raise MeasureError(f"the log prints {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} = {value} is not finite")
-    return value
 
 
 def log_figures(log, names):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.waves import MeasureError, report, run_folder
+from measure.waves import MeasureError, log_figure, report, run_folder
 
 BOLTZMANN = 1.380649e-23
 POINTS_PER_PERIOD = 20
@@ -127,15 +127,9 @@ def total(*terms):
 
 
 def scalar(log, name):
-    """The one value that a log prints as 'name = number'."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-    if len(found) != 1:
-        raise MeasureError(f"the log prints {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {found[0]!r}") from None
-    if not math.isfinite(value) or value <= 0:
+    """The one positive value that a log prints as 'name = number'."""
+    value = log_figure(log, name)
+    if value <= 0:
         raise MeasureError(f"{name} = {value} is not a positive number")
     return value
 

@@ -3,11 +3,26 @@
 import bisect
 import math
 import os
+import re
 import sys
 
 
 class MeasureError(Exception):
     """A measurement could not be made from the simulated data."""
+
+
+def log_figure(log, name):
+    """The one value that an ngspice log echoes as 'name = number'."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasureError(f"the log prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {value} is not finite")
+    return value
 
 
 def read_table(path, needed=()):
