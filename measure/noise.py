@@ -1,7 +1,6 @@
 """Read noise from .noise spectra and sampled capacitances."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
