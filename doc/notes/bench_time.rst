@@ -124,6 +124,145 @@ split passes 120 mV, because nothing after the 100 mV split is read. The read ti
 figure came out the same to the last digit at tt. Most of what remains is fourteen operating
 points of a circuit of 23,380 equations (about 13 s each), one for every AC and noise analysis.
 
+Trim
+----
+
+The trim bench was not changed. The searches below were written and run on the extracted
+comparator and trim array, and each was compared with the 15-step bisection of the tree of
+commit 5709b69 (runs before_trim at tt, base_ss_cold and base_ff_hot, all with
+``--samples 2``). A search passes when every trip figure (offset_mid_mv, the steps, the half step and the
+spans) agrees within 20 uV, half_step_lsb, gap_lsb and the carries within 0.02 LSB, monotonic
+exactly and margin_mv within 0.5 mV.
+
+The split at a fixed time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Near the trip the split of OUTP and OUTN grows in proportion to the level's distance from the
+trip, but it rides on a part of about -10 mV (tt, sample 1) that the trim code sets and that
+does not grow. While the split of a level 1.25 mV from the trip is still below about 0.3 V,
+that part is not yet small against the growing one, so the split crosses zero away from the
+trip. Read 2.0 ns after the edge, between two levels 1.25 mV either side of the trip, the zero
+lay 14 to 105 uV below the trip on the twelve codes (tt, sample 1). A six-step bisection
+followed by one interpolation therefore cannot give the trips to 20 uV. The rise of the split
+over 0.2 ns drops most of that part, and the searches below interpolate that rise, at the
+latest time at which neither end of the window has split by more than 0.3 V.
+
+How closely a trip repeats
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every code is tested after the code before it in the same transient, and the high prior between
+them does not clear all of the earlier decision. A high rather than a low decision of the
+previous code moved the trip of the next code by 4 to 11 uV (tt, sample 1, odd codes held at
+their trips). In the last bisection steps the previous code sits within microvolts of its own
+trip and decides either way, so a trip depends on the order in which the levels were tried. A
+level tested inside a 156 uV window fell up to 17 uV off the line through the window's ends
+(tt, sample 1, the first eleven bisection steps rerun with their waveforms kept). The present
+bench itself, with the low end of its window at 0.8201 V or 0.8199 V in place of 0.82 V, moved
+its figures as in the table below (runs shift_tt_sample_1, shift_ss_cold_sample_1 and
+shift2_ss_cold_sample_1, made with ngspice on the netlists of the run folders above). At
+ss_cold sample 1 it misses the limits of the comparison against its own run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Low end of the window (corner, sample)
+     - Largest trip difference
+     - Largest LSB difference
+     - margin_mv difference
+   * - 0.8201 V (tt, 1)
+     - 13.3 uV (step3_mv)
+     - 0.015 (gap_lsb)
+     - 0.00 mV
+   * - 0.8201 V (ss_cold, 1)
+     - 36.3 uV (span_up_mv)
+     - 0.064 (carry3_lsb)
+     - 0.20 mV
+   * - 0.8199 V (ss_cold, 1)
+     - 13.9 uV (step0_mv)
+     - 0.047 (carry3_lsb)
+     - 0.85 mV
+
+Searches tried
+~~~~~~~~~~~~~~
+
+Eleven bisection steps with interpolation in the last 78 uV window take twelve transients in
+place of sixteen. Three bisection steps followed by two stages of probes take eight. Each stage
+places one test a margin below the interpolated trip and one a margin above it, 1/32 and then
+1/12 of the window, so that the window closes on both sides. The CPU time per run below comes
+from the run folders (one ngspice process at full load, so wall time is CPU time). The number
+of other simulations on the machine changed from run to run, so compare the transients, or the
+two runs that ran side by side (shift_tt_sample_1 took 9.5 min while new2_tt sample 1 took 7.3
+min). The bisection took 13.0 to 13.2 min a run at ff_hot (base_ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search (runs)
+     - Transients
+     - CPU per run at tt
+     - CPU per run at ss_cold
+   * - 15-step bisection (before_trim, shift_tt_sample_1, base_ss_cold)
+     - 16
+     - 9.5 to 10.5 min
+     - 15.2 to 15.6 min
+   * - 11 steps and interpolation (new2_tt, new2_ss_cold)
+     - 12
+     - 4.7 to 7.8 min
+     - 8.7 to 8.8 min
+   * - 3 steps and two probe stages (ngspice on the netlists of before_trim, sample 1)
+     - 8
+     - 5.4 min
+     - not run
+
+The table gives, for each run, the largest difference from the bisection among the trip figures
+and among the LSB figures. monotonic and margin_mv agreed in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search (corner, run)
+     - Largest trip difference
+     - Largest LSB difference
+     - Result
+   * - 11 steps (tt, no mismatch)
+     - 10.9 uV (span_up_mv)
+     - 0.023 (carry4_lsb)
+     - fails
+   * - 11 steps (tt, 1)
+     - 17.5 uV (half_step_mv)
+     - 0.014 (half_step_lsb)
+     - passes
+   * - 11 steps (tt, 2)
+     - 6.9 uV (step1_mv)
+     - 0.006 (carry5_lsb)
+     - passes
+   * - 11 steps (ss_cold, no mismatch)
+     - 10.5 uV (half_step_mv)
+     - 0.012 (carry3_lsb)
+     - passes
+   * - 11 steps (ss_cold, 1)
+     - 45.2 uV (span_up_mv)
+     - 0.045 (carry3_lsb)
+     - fails
+   * - 11 steps (ss_cold, 2)
+     - 7.0 uV (step2_mv)
+     - 0.019 (carry3_lsb)
+     - passes
+   * - probes (tt, 1)
+     - 22.1 uV (span_up_mv)
+     - 0.014 (gap_lsb)
+     - fails
+
+The eleven-step search failed at tt without mismatch, where a 10 uV change of step0_mv moved
+gap_lsb and carry4_lsb by 0.023 LSB, and at ss_cold sample 1, where span_up_mv (code 63) moved
+by 45 uV and step3_mv (code 8) by 26 uV. There the bisection with its window moved by 0.1 mV
+lies closer to the eleven-step search (span_up_mv 9 uV, step3_mv 5 uV, carry3_lsb 0.020 LSB)
+than to the bisection's own first run. The ff_hot runs were stopped after that failure. The
+probe search failed at tt sample 1 on code 63 alone. The bench therefore keeps its bisection. A
+faster search can only be judged against limits above the spread that the bisection itself
+shows when the order of its levels changes, about 40 uV on a trip, 0.065 LSB and 0.9 mV of
+margin at ss_cold sample 1.
+
 What was tried and not taken
 ----------------------------
 
@@ -131,10 +270,8 @@ What was tried and not taken
   at 1e-5, but on sample 1 at tt seven bisection steps at 1e-4 placed the trip of code 32
   between 5.00 and 6.25 mV above VCM, where the bench at 1e-5 finds it at 8.60 mV. A coarse pass at 1e-4 does not
   bracket the trip that the figures need.
-* Trim, interpolated fine steps: near the trip each test's OUTP - OUTN split grows in proportion
-  to the input before it saturates, so two levels that decide apart give the trip by
-  interpolation, in three or four steps in place of eight. The search was written, but it was
-  not validated against the bisection at the three corners, so the bench keeps its bisection.
+* Trim, interpolated fine steps: see the trim section above. Two such searches were run against
+  the bisection, and neither stayed within the comparison's limits at every run.
 * Offset, a bisection of the same grid in one transient (about 65 s a run at tt), and a coarse
   pass over every fifth level followed by a fine one: the bisection agreed within 10 uV at tt,
   and both moved a trip at ff_hot by one sweep step, because their tests follow other decisions
@@ -195,6 +332,7 @@ What is left
 These changes take the benches from about 794 to 644 CPU-minutes on this machine, 19 % less.
 Scaled to the CI machine, which ran them about twice as fast, that is about 310 CPU-minutes
 against the 150 that these benches may take, so the budget is not met. The trim bench, 53 % of
-what is left, is where the rest must come from, and its bisection was kept because neither
-faster search could be shown to give the same trips (see above). The column, tail and decision
+what is left, is where the rest must come from. Its bisection was kept because no faster
+search could be shown to give the same trips within limits that the bisection itself does not
+meet when its window moves (see the trim section). The column, tail and decision
 benches simulate a whole row or a fixed number of fresh transients and were not changed.
