@@ -123,7 +123,16 @@ def row_table(config, folder, pending, prefix):
 
 
 def bench_runs(folder, bench):
-    return [(where, figures) for name, where, seed, figures in record.runs(folder) if name == bench]
+    """(where, figures) of every run of one bench, from its deck, post-script and command logs."""
+    found = []
+    for run in sorted((folder / "spec" / bench).glob("*/")):
+        figures = {}
+        for name in ("run.log", "post.log", "command.log"):
+            path = run / name
+            if path.is_file():
+                figures.update({key: float(value) for key, value in record.FIGURE.findall(path.read_text(errors="replace"))})
+        found.append((run.name, figures))
+    return found
 
 
 def nominal(runs, corner):
