@@ -78,8 +78,9 @@ if dout_high > 0.9
 end
 
 * Bisect the trip point
-* Eleven steps close the window to 49 uV, well inside what an offset sigma needs.
-repeat 11
+* Eight steps close the window to 0.39 mV, which adds about 0.11 mV rms to offsets whose sigma is
+* several millivolts.
+repeat 8
   setplot const
   let mid = (lo + hi) / 2
   let level = 0.9 + mid

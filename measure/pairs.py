@@ -102,7 +102,8 @@ def trip_offset_mv(log):
         raise MeasureError(f"the bisection result is not a number: {error}") from None
     if ok != 1:
         raise MeasureError("the trip point lies outside the bisection window")
-    if not low <= high or high - low > 1e-4:
+    # Eight steps close the 100 mV window to 0.39 mV
+    if not low <= high or high - low > 4e-4:
         raise MeasureError(f"the bisection did not close: {low} to {high} V")
     # The trip is the ramp offset from VCM where DOUT turns; the comparator offset has the other sign.
     return -1e3 * (low + high) / 2

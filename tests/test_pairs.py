@@ -68,6 +68,7 @@ def test_trip_gives_offset_with_its_sign():
     ("", "no bisection result"),
     ("trip_low = 1e-3\ntrip_high = 1.001e-3\nends_ok = 0\n", "outside the bisection window"),
     ("trip_low = 1e-3\ntrip_high = 5e-3\nends_ok = 1\n", "did not close"),
+    ("trip_low = 1e-3\ntrip_high = 1.8e-3\nends_ok = 1\n", "did not close"),
     ("trip_low = abc\ntrip_high = 1e-3\nends_ok = 1\n", "not a number"),
 ])
 def test_bad_bisection_logs_fail(log, message):
