@@ -615,9 +615,12 @@ hold and the trim array, and stay open with their rows on the pending list.
      - CI took 57 min 39 s on 8 cores for about 380 CPU-minutes of simulation, so a machine with
        2 cores would need over 2.5 hours against CI's 2 hours.
      - high
-     - The benches are made lean without dropping a row, corner, sample or check, and .ci/run
-       prints its elapsed time and the CPU time of its children.
-     - The times that .ci/run prints; the note on bench run times.
+     - Partly mended. .ci/run prints its elapsed time and the CPU time of its children and runs
+       both configurations at once. The offset, drift, pairs and noise benches are leaner, and the
+       trim and pairs bisections stop at the resolution their figures need, without dropping a
+       row, corner, sample or check. Open: the clean-clone CI run of commit 44ce233 needed about
+       970 CPU-minutes for the macro on this machine, mostly trim, model and drift.
+     - The pending item ci_time; the times that .ci/run prints; the note on bench run times.
    * - K5
      - The pending row sim_wording called signoff's "on the schematic" wording a tool defect.
        signoff marks a row schematic whenever any cell of its bench has no layout, which is true of

@@ -336,3 +336,68 @@ what is left, is where the rest must come from. Its bisection was kept because n
 search could be shown to give the same trips within limits that the bisection itself does not
 meet when its window moves (see the trim section). The column, tail and decision
 benches simulate a whole row or a fixed number of fresh transients and were not changed.
+
+The clean-clone CI run of commit 44ce233
+----------------------------------------
+
+``.ci/run`` was started on a clean clone of commit 44ce233 with an empty HOME and nothing else
+running, and stopped by hand after 84 minutes, when its signoff run of the macro had finished
+every bench but 14 of the 33 trim runs, and neither the planted faults nor the drawn core's
+configuration had run. Its children had used 566 CPU-minutes by then. The run folders give these
+wall times a run with eight simulations at once (one thread each, so about their CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - CPU-minutes
+   * - model
+     - 3
+     - 34.1
+     - 102
+   * - trim
+     - 33
+     - about 14.5 (the runs that finished)
+     - about 480
+   * - drift
+     - 15
+     - 7.6
+     - 115
+   * - pairs
+     - 50
+     - 1.6
+     - 82
+   * - offset
+     - 30
+     - 2.6
+     - 78
+   * - column
+     - 9
+     - 5.9
+     - 53
+   * - noise, decision, tail
+     - 3 each
+     - 6.4, 6.3, 5.2
+     - 54
+   * - logic_flow, logic_bench, logic_reset
+     - 1 each
+     - 1.9, 0.1, 0.0
+     - 2
+
+That is about 970 CPU-minutes for the macro alone, about 2 hours on eight cores. The same benches
+took two to three times less a run in the CI run of commit e91a3e7 on the machine of that day
+(trim 4.5 minutes), so this machine runs them two to three times slower, and the whole CI would
+take more than the two hours that CI may take.
+
+Two benches were then cut where their resolution exceeded what their figures need. The trim
+bench bisects in 12 steps in place of 15, which closes its window to 39 uV, about the 40 uV by
+which a trip moves with the order of the bisection's levels (the trim section above), and saves
+3 of its 16 transients. The pairs bench bisects in 8 steps in place of 11, to 0.39 mV, which adds
+about 0.11 mV rms to offsets whose sigma is several millivolts. ``.ci/run`` also starts the drawn
+core's configuration beside the macro's, so its short runs fill the cores that the macro's last
+runs leave idle. By the times above this takes the macro to about 860 CPU-minutes, still about
+four times the 200 CPU-minutes aimed at and near the two hours on this machine. The whole CI was
+not run again after these cuts.
+

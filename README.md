@@ -82,12 +82,11 @@ and the OpenROAD flow. `doc/datasheet.py` writes the datasheet, its plots and th
 above from one signoff run and the records.
 
 `.ci/run` installs what it uses, builds the trim search and the layout, runs the tests, runs
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. A whole run took
-45 min 57 s on eight cores, as `.ci/run` measured it at commit cb520ac, which is over the
-30 minutes aimed at; a record target ran beside it at the lowest scheduling priority for most of
-that time. The extracted core made every bench slower, and the trim bench takes most of the
-time, because its own rows run it on ten mismatch seeds at every corner (33 runs of about five
-minutes each under full load).
+`signoff run` on both configurations in `signoff/` at once, prints `signoff/pending`, and then
+its elapsed time and the CPU time of its children. It does not fit its aim of 30 minutes and 200
+CPU-minutes on eight cores: a clean-clone run of commit 44ce233 had used 566 CPU-minutes after
+84 minutes with part of the trim runs, the faults and the drawn core still to run, and was
+stopped there. The note `doc/notes/bench_time.rst` gives each bench's share.
 
 ## Column model
 
