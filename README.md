@@ -36,7 +36,46 @@ blocks are simulated from their schematics, with estimated wire loads between bl
 ## Results
 
 <!-- results: written by doc/datasheet.py -->
-(the table is written by doc/datasheet.py from the run named in it)
+
+The figures below come from the clean-clone CI run of commit 44ce233 (`.ci/run`, empty HOME), which
+was stopped for time after 84 minutes, read from the run folders of every bench that had finished
+there. The trim rows that run over mismatch samples had not finished, and their figures come from
+the CI run of commit cb520ac on the same netlist, with the 15-step bisection that the trim bench then used; cds_gain ran
+only in the model bench's CDS deck of per-bench runs at each corner (commits 214a370 and 3189676).
+`doc/datasheet.py` replaces this table from the values of a whole CI run.
+
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| model_agreement | at most 1 code | 1 code | every corner | model against extracted core | met |
+| codes | -1 to 1 LSB | 0.931 LSB | ff_hot level 0.5 | extracted core | met |
+| conversion | -1 to 1 LSB | 0.931 LSB | ff_hot level 0.5 | extracted core | met |
+| conversion_typical | -1 to 1 LSB | 0.150 LSB | tt level 0.5 | extracted core | met |
+| power | at most 130 uW | 127.9 uW | tt level 0.5 | extracted core | met |
+| drift | at most 3 mV | 4.27 mV | ff_hot sample 3 | extracted core | missed, pending |
+| offset_after_trim | at most 1 mV | 1.81 mV | ss_cold sample 10 | extracted core | missed, pending |
+| pair_sigma | at most 8 mV | 12.67 mV | tt pair 5, sigma of 10 samples | extracted core | missed, pending |
+| trim_span_down | at least 24 mV | 38.55 mV | ff_hot | extracted core | met |
+| trim_span_up | at least 24 mV | 34.81 mV | ss_cold | extracted core | met |
+| decision_time | at most 3.5 ns | 2.86 ns | ss_cold | extracted core | met |
+| read_noise | at most 0.8 mV rms | 0.906 mV rms | ff_hot | extracted core, .noise estimate | missed, pending |
+| sar_bench | at most 0 failures | 0 | tt | logic | met |
+| sar_reset | at most 0 outputs | 0 | tt | logic | met |
+| sar_route | at most 0 violations | 0 | tt | logic | met |
+| sar_slack_slow | at least 0 ns | 0.071 ns | tt | logic | met |
+| sar_slack_fast | at least 0 ns | 0.215 ns | tt | logic | met |
+| tail_change (own) | at most 1 % | 0.265 % | tt | extracted core | met |
+| decision_memory (own) | at most 0.2 mV | 0.688 mV | ss_cold | extracted core | missed, pending |
+| trim_half_step (own) | 0.35 to 0.65 LSB | 0.951 LSB | ss_cold sample 1 (commit cb520ac) | extracted core | missed, pending |
+| trim_gap (own) | at most 0.5 LSB | 2.29 LSB | ss_cold sample 9 (commit cb520ac) | extracted core | missed, pending |
+| trim_carry_step (own) | 0.5 to 1.5 LSB | 3.29 LSB | ss_cold sample 9 (commit cb520ac) | extracted core | missed, pending |
+| trim_margin (own) | at least 0 mV | 76.0 mV | ss_cold sample 9 (commit cb520ac) | extracted core | met |
+| trim_monotonic (own) | at least 1 flag | 0 | tt sample 8 | extracted core | missed, pending |
+| tail_saturation (own) | at least 0 mV | 4.67 mV | ss_cold | extracted core | met |
+| cds_gain (own) | 0.80 to 0.88 V/V | 0.827 V/V | ff_hot (per-bench) | extracted core | met |
+| comparator_noise (stretch) | at most 0.45 mV rms | 0.853 mV rms | ff_hot | extracted core, .noise estimate | missed, gates nothing |
+| offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.81 mV | ss_cold sample 10 | extracted core | missed, gates nothing |
+| core_decision_time | at most 3.5 ns | 2.39 ns | ss_cold (commit cb520ac) | extracted core | met |
+
 <!-- end of results -->
 
 The macro's rows (signoff/huacol.toml) simulate the extracted comparator and trim array
