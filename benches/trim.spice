@@ -98,13 +98,15 @@ set num_threads=1
 save v(dout) v(vdd)
 
 * Bisect twelve trip levels at once
+* Twelve steps close the 160 mV window to 39 uV. Finer steps buy nothing, because a trip moves by
+* about 40 uV with the order in which the bisection tried its levels (the note on bench run times).
 echo "trim: bisecting twelve codes"
 let pairs = 12
 let low = vector(pairs) * 0 + 0.82
 let high = vector(pairs) * 0 + 0.98
 let valid = 1
 let step = 0
-while step < 15
+while step < 12
   let middle = (low + high) / 2
   let pair = 0
   while pair < pairs
@@ -149,7 +151,7 @@ while step < 15
   let high = up * high + (1 - up) * middle
   destroy all
   let step = step + 1
-  echo "trim: step $&step of 15"
+  echo "trim: step $&step of 12"
 end
 
 * Reject a trip point pinned to the window's edge

@@ -401,3 +401,11 @@ runs leave idle. By the times above this takes the macro to about 860 CPU-minute
 four times the 200 CPU-minutes aimed at and near the two hours on this machine. The whole CI was
 not run again after these cuts.
 
+At tt without mismatch the 12-step trim bench (``signoff sim signoff/huacol.toml trim --corner
+tt``, this tree) read offset_mid_mv 1.6992, span_down_mv 40.703, span_up_mv 38.477, step0_mv
+1.2891, half_step_lsb 0.4545, gap_lsb 0.4242, carry_worst_lsb 1.4242 and margin_mv 324.25, where
+the 15-step bench of the CI run of commit 44ce233 read 1.7017, 40.718, 38.477, 1.2744, 0.4636,
+0.4521, 1.4521 and 324.48: trips within 15 uV and step ratios within 0.03, inside the bisection's
+own spread. The 8-step pairs bench read offsets of 22.070 and -9.180 mV for pair 5, samples 1 and
+2 at tt, where the 11-step bench read 22.095 and -9.009 mV, each within its 0.39 mV window.
+
