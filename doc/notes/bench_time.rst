@@ -342,8 +342,8 @@ The clean-clone CI run of commit 44ce233
 
 ``.ci/run`` was started on a clean clone of commit 44ce233 with an empty HOME and nothing else
 running, and stopped by hand after 84 minutes, when its signoff run of the macro had finished
-every bench but 14 of the 33 trim runs, and neither the planted faults nor the drawn core's
-configuration had run. Its children had used 566 CPU-minutes by then. The run folders give these
+every bench but 14 of the 33 trim runs, and its planted faults had not run. The drawn core's
+configuration, which runs first, had passed in about a minute (SIGNOFF PASS). Its children had used 566 CPU-minutes by then. The run folders give these
 wall times a run with eight simulations at once (one thread each, so about their CPU time):
 
 .. list-table::
@@ -395,9 +395,7 @@ Two benches were then cut where their resolution exceeded what their figures nee
 bench bisects in 12 steps in place of 15, which closes its window to 39 uV, about the 40 uV by
 which a trip moves with the order of the bisection's levels (the trim section above), and saves
 3 of its 16 transients. The pairs bench bisects in 8 steps in place of 11, to 0.39 mV, which adds
-about 0.11 mV rms to offsets whose sigma is several millivolts. ``.ci/run`` also starts the drawn
-core's configuration beside the macro's, so its short runs fill the cores that the macro's last
-runs leave idle. By the times above this takes the macro to about 860 CPU-minutes, still about
+about 0.11 mV rms to offsets whose sigma is several millivolts. By the times above this takes the macro to about 860 CPU-minutes, still about
 four times the 200 CPU-minutes aimed at and near the two hours on this machine. The whole CI was
 not run again after these cuts.
 

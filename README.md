@@ -74,7 +74,7 @@ only in the model bench's CDS deck of per-bench runs at each corner (commits 214
 | cds_gain (own) | 0.80 to 0.88 V/V | 0.827 V/V | ff_hot (per-bench) | extracted core | met |
 | comparator_noise (stretch) | at most 0.45 mV rms | 0.853 mV rms | ff_hot | extracted core, .noise estimate | missed, gates nothing |
 | offset_after_trim_stretch (stretch) | at most 0.5 mV | 1.81 mV | ss_cold sample 10 | extracted core | missed, gates nothing |
-| core_decision_time | at most 3.5 ns | 2.39 ns | ss_cold (commit cb520ac) | extracted core | met |
+| core_decision_time | at most 3.5 ns | 2.39 ns | ss_cold | extracted core (its own configuration: DRC, LVS and extraction pass, SIGNOFF PASS) | met |
 
 <!-- end of results -->
 
@@ -121,7 +121,7 @@ and the OpenROAD flow. `doc/datasheet.py` writes the datasheet, its plots and th
 above from one signoff run and the records.
 
 `.ci/run` installs what it uses, builds the trim search and the layout, runs the tests, runs
-`signoff run` on both configurations in `signoff/` at once, prints `signoff/pending`, and then
+`signoff run` on each configuration in `signoff/`, prints `signoff/pending`, and then
 its elapsed time and the CPU time of its children. It does not fit its aim of 30 minutes and 200
 CPU-minutes on eight cores: a clean-clone run of commit 44ce233 had used 566 CPU-minutes after
 84 minutes with part of the trim runs, the faults and the drawn core still to run, and was
