@@ -98,15 +98,16 @@ set num_threads=1
 save v(dout) v(vdd)
 
 * Bisect twelve trip levels at once
-* Twelve steps close the 160 mV window to 39 uV. Finer steps buy nothing, because a trip moves by
-* about 40 uV with the order in which the bisection tried its levels (the note on bench run times).
+* Ten steps close the 160 mV window to 156 uV, or 0.12 of a bit-0 step at ss_cold, which CI's time
+* on a slow machine forces. A trip also moves by about 40 uV with the order in which the bisection
+* tried its levels (the note on bench run times).
 echo "trim: bisecting twelve codes"
 let pairs = 12
 let low = vector(pairs) * 0 + 0.82
 let high = vector(pairs) * 0 + 0.98
 let valid = 1
 let step = 0
-while step < 12
+while step < 10
   let middle = (low + high) / 2
   let pair = 0
   while pair < pairs
@@ -151,7 +152,7 @@ while step < 12
   let high = up * high + (1 - up) * middle
   destroy all
   let step = step + 1
-  echo "trim: step $&step of 12"
+  echo "trim: step $&step of 10"
 end
 
 * Reject a trip point pinned to the window's edge

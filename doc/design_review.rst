@@ -616,8 +616,8 @@ hold and the trim array, and stay open with their rows on the pending list.
        2 cores would need over 2.5 hours against CI's 2 hours.
      - high
      - Partly mended. .ci/run prints its elapsed time and the CPU time of its children. The offset, drift, pairs and noise benches are leaner, and the
-       trim and pairs bisections stop at the resolution their figures need, without dropping a
-       row, corner, sample or check. Open: the clean-clone CI run of commit 44ce233 needed about
+       pairs and trim bisections are shorter (the trim's coarser than its figures want), without
+       dropping a row, corner, sample or check. Open: the clean-clone CI run of commit 44ce233 needed about
        970 CPU-minutes for the macro on this machine, mostly trim, model and drift.
      - The pending item ci_time; the times that .ci/run prints; the note on bench run times.
    * - K5

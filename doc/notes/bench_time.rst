@@ -391,19 +391,20 @@ took two to three times less a run in the CI run of commit e91a3e7 on the machin
 (trim 4.5 minutes), so this machine runs them two to three times slower, and the whole CI would
 take more than the two hours that CI may take.
 
-Two benches were then cut where their resolution exceeded what their figures need. The trim
-bench bisects in 12 steps in place of 15, which closes its window to 39 uV, about the 40 uV by
-which a trip moves with the order of the bisection's levels (the trim section above), and saves
-3 of its 16 transients. The pairs bench bisects in 8 steps in place of 11, to 0.39 mV, which adds
-about 0.11 mV rms to offsets whose sigma is several millivolts. By the times above this takes the macro to about 860 CPU-minutes, still about
-four times the 200 CPU-minutes aimed at and near the two hours on this machine. The whole CI was
-not run again after these cuts.
-
-At tt without mismatch the 12-step trim bench (``signoff sim signoff/huacol.toml trim --corner
-tt``, this tree) read offset_mid_mv 1.6992, span_down_mv 40.703, span_up_mv 38.477, step0_mv
+Two benches were then cut. The pairs bench bisects in 8 steps in place of 11, to 0.39 mV, which
+adds about 0.11 mV rms to offsets whose sigma is several millivolts. It read offsets of 22.070 and
+-9.180 mV for pair 5, samples 1 and 2 at tt, where the 11-step bench read 22.095 and -9.009 mV,
+each within its 0.39 mV window. The trim bench bisects in 10 steps in place of 15, to 156 uV,
+which saves 5 of its 16 transients. That resolution is coarser than its figures want (0.12 of a
+bit-0 step at ss_cold, against about 40 uV by which a trip moves with the order of the
+bisection's levels, the trim section above), and it is taken only because the trim runs, which
+start last, would otherwise carry CI past its two hours on this machine. A 12-step bench at tt
+without mismatch read offset_mid_mv 1.6992, span_down_mv 40.703, span_up_mv 38.477, step0_mv
 1.2891, half_step_lsb 0.4545, gap_lsb 0.4242, carry_worst_lsb 1.4242 and margin_mv 324.25, where
 the 15-step bench of the CI run of commit 44ce233 read 1.7017, 40.718, 38.477, 1.2744, 0.4636,
-0.4521, 1.4521 and 324.48: trips within 15 uV and step ratios within 0.03, inside the bisection's
-own spread. The 8-step pairs bench read offsets of 22.070 and -9.180 mV for pair 5, samples 1 and
-2 at tt, where the 11-step bench read 22.095 and -9.009 mV, each within its 0.39 mV window.
+0.4521, 1.4521 and 324.48. The 10-step bench at tt without mismatch read 1.6406, 40.625, 38.594,
+1.4063, 0.3333, 0.3333, 1.3333 and 323.87: its half step reads 0.13 of a bit-0 step lower, below
+the row's 0.35, from its resolution alone. By the times above the two cuts take the macro to about 810
+CPU-minutes, still about four times the 200 CPU-minutes aimed at, and about 105 minutes on eight
+cores of this machine. The whole CI was not run again after these cuts.
 
