@@ -99,3 +99,19 @@ bit-0 step so that the search rounds, and with them floating it lowers it by 1.7
 both this and the order dependence is not found. It bears on the finding that the trim bench's
 steps disagree with the offset bench's trips (design review W2) and on the rows trim_half_step,
 trim_gap and trim_carry_step.
+
+Decision time at ss_cold
+========================
+
+The trip deck first timed the decision itself, 1 mV beyond its bisected trip at mid code, each
+polarity after the prior that its bisection used. At ss_cold the rising edge after a low prior did
+not switch DOUT within its clock at 1 mV (model bench, ss_cold, extracted, commit 214a370). It
+switched at 4 mV (2.59 ns), and one clock late at 2 mV. The falling edge switched at 1 mV (2.69 ns).
+The trip after a low decision lies apart from the one the bisection found, by about the decision
+memory that the ramp hold leaves at ss_cold (design review K2), so 1 mV from one trip is less than
+that from the other. The model bench stopped there, with no code difference at ss_cold.
+
+The model bench now takes its decision time from the decision bench's deck as it stands, which
+bisects each history's own trip before it times that polarity. With it the bench ran at ss_cold
+(decision_ns 2.86, model codes 13, 61 and 112 against 14, 61 and 112, one code apart; per-bench
+run at commit 3189676), and the trip deck no longer times edges.
