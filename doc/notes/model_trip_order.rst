@@ -113,5 +113,5 @@ that from the other. The model bench stopped there, with no code difference at s
 
 The model bench now takes its decision time from the decision bench's deck as it stands, which
 bisects each history's own trip before it times that polarity. With it the bench ran at ss_cold
-(decision_ns 2.86, model codes 13, 61 and 112 against 14, 61 and 112, one code apart; per-bench
+(decision_ns 2.86, model codes 13, 61 and 111 against 14, 61 and 112, one code apart; per-bench
 run at commit 3189676), and the trip deck no longer times edges.
