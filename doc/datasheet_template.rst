@@ -46,7 +46,9 @@ Pins
    * - COL
      - in
      - 3.3 V analog
-     - Column line from the pixel array
+     - Column line from the pixel array. The row timing settles a 1 pF line (simulated as
+       0.5 pF, 200 ohm, 0.5 pF). On a heavier line the column has not settled when SHS falls,
+       so bright levels are held low.
    * - IBIAS
      - in
      - 1 uA
@@ -274,6 +276,10 @@ A dark pixel does not read code 0. The pixel's transfer gate leaves a pedestal b
 and signal samples, and the comparator converts it like a signal. The dark conversion record
 (make dark_conversion, extracted core of commit 83a10fe) reads a dark pixel as code 8, 6 and 13 at
 tt, ss_cold and ff_hot, while the zero-input conversion in test mode reads 0 at every corner.
+These codes hold for the benches' photodiode, 5 fF emptied through the transfer gate with TX
+high and RST_N low for 100 ns before the row. A transfer pulse that lasts longer than the
+photodiode's last emptying draws more charge from the diffusion, so the pedestal grows, and you
+must reserve range for the pedestal of your own pixel timing.
 The pedestal moves with corner and temperature, so you must subtract a black level measured in
 the same frame (optically black columns, or a dark frame at the operating temperature), not a
 fixed constant. Do not use a dark pixel's code as a trim check.

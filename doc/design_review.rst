@@ -718,3 +718,22 @@ Icarus runs of the model and the bench with altered copies of the comparator mod
      - low
      - Open: draw that noise onto the held input for the search.
      - The model records' noise histogram.
+
+Findings of the user documents
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The dark codes held only for the benches' 100 ns photodiode emptying, the row timing only
+       for a 1 pF column line, unstated.
+     - low
+     - Stated in the datasheet's pins table and Dark level, and the note Dark pedestal.
+     - Reading.

@@ -54,8 +54,11 @@ two runs do not separate the three, and the pedestal was not traced at the other
 What you must do
 ----------------
 
-The pedestal is a black level. It takes 6 to 13 codes of the 128-step range, depending on
-corner and temperature, and it moves with both, so you must not subtract a fixed constant.
-Subtract a black level measured in the same frame instead, from optically black columns of the
-array or from a dark frame taken at the operating temperature. The codes above the black level
-keep their one-LSB accuracy, because the rows judge codes against the held level.
+The pedestal is a black level. The dark codes in the table hold for the benches' photodiode,
+5 fF emptied through the transfer gate with TX high and RST_N low for 100 ns before the row. A
+transfer pulse that lasts longer than the photodiode's last emptying draws more charge from the
+diffusion, so the pedestal grows, and you must reserve range for the pedestal of your own pixel
+timing. The pedestal moves with corner and temperature, so you must not subtract a fixed
+constant. Subtract a black level measured in the same frame instead, from optically black
+columns of the array or from a dark frame taken at the operating temperature. The codes above the
+black level keep their one-LSB accuracy, because the rows judge codes against the held level.
